@@ -1,0 +1,53 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+
+CELLS = sw_n sw_p tg
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG = signoff/meekap.toml
+PYTHON ?= python3
+
+LAYOUTS = $(CELLS:%=build/mag/%.mag)
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all layout netlist drc lvs pex resim views test ci clean
+
+all: layout netlist
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: build.tcl $(wildcard tcl/meekap/*.tcl) $(wildcard mag/*.mag)
+	mkdir -p build/mag
+	magic -dnull -noconsole -T ihp-sg13g2 build.tcl > build/magic.log 2>&1 || { tail -20 build/magic.log; exit 1; }
+	@for cell in $(CELLS); do test -f build/mag/$$cell.mag || { echo "build.tcl did not write $$cell"; exit 1; }; done
+
+netlist: $(NETLISTS)
+
+# a parallel xschem start needs its own undo store
+build/netlist/%.spice: xschem/%.sch
+	mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1 || { cat build/netlist/$*.log; exit 1; }
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is no .subckt $*"; cat $@; rm -f $@; exit 1; }
+
+drc lvs pex: all
+	signoff run $(CONFIG) --only $@
+
+resim: all
+	signoff run $(CONFIG) --only spec
+
+views: all
+	@echo "no hand-over views are built yet; they are listed in signoff/pending as view:*"
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+ci:
+	.ci/run
+
+clean:
+	rm -rf build

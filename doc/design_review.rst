@@ -1,0 +1,253 @@
+Design review
+=============
+
+exb3 is a step-down switched-capacitor converter whose three flying capacitors
+sit in one series chain and give the seven ratios k/8 of a 3.3 V input by the
+extended-binary method. The findings below were raised against its plan
+(meekap architecture) and name the test or run that covers each of them.
+
+So far only the switch and transmission-gate cells and their ron and qgate
+benches are built. Where the covering part does not exist yet, the tables say so.
+
+First review
+------------
+
+These findings come from Design review of the exb3 plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - Three 100 pF flying capacitors and a 200 pF Cout in MIM need about twice
+       the 174,800 um2 that the kit's rule MIM.gR allows.
+     - critical
+     - MIM goes to the flying capacitors only (69 cu50 units), each topped up
+       by a thick-oxide MOS capacitor. Cout is made of hv nmos and hv pmos MOS
+       capacitors under the array, and the arrays have no dummy units.
+     - Not built yet: drc on exb3 and the area row.
+   * - O1, L3
+     - With non-overlap only inside each pair, host skew lets parts of the old
+       and new codes conduct together, and plates leave the rails.
+     - major
+     - The selects are registered on the level-shifted STEP. One non-overlap
+       generator for the macro opens off-going switches at once and closes
+       on-going ones after its blanking pulse.
+     - Not built yet: the dead-time bench with skewed selects on the extracted
+       control strip.
+   * - O2, B3
+     - Adding the loop resistance on top of the coth terms counts it twice,
+       which doubles the predicted output resistance and fails the 1:1
+       reference test.
+     - major
+     - Each coth term takes only the loop of its own capacitor. Switches outside
+       any capacitor loop add their R q^2 loss once.
+     - Not built yet: the 1:1 bench and the switch-resistor model of the chain
+       at codes 3 and 4.
+   * - B3, O5
+     - Code 4 at ss_hot sits at about 96% of the output-resistance limit before
+       straps, and the transmission gate is weakest near 2.3 V rather than at
+       mid-rail.
+     - major
+     - Switches are sized from the gate resistance curve to 1.2 kohm at ss_hot
+       with the extracted straps, and the switches of parked capacitors are
+       widened first.
+     - ron bench (tg swept rail to rail), signoff spec rows. Not built yet: the
+       rout bench on the extracted converter at ss_hot.
+   * - L1
+     - Ripple at ff_cold and code 3 is wider than the 2% settling band, so
+       settling judged on the instantaneous output never ends.
+     - critical
+     - Start-up and load-step recovery are judged on the frame mean of
+       V(VOUT). The sizing bounds ripple at ff_cold.
+     - Not built yet: the startup bench at ff_cold.
+   * - L4
+     - When VIN rises before VDDL, the level shifters keep a random state, and
+       a static code can pull a plate far below VSS.
+     - major
+     - A VDDL monitor in the VIN domain holds all switches open until VDDL is
+       valid and two STEP edges have loaded the registers. Case 2 of the second
+       review shows that this hold fails when VDDL comes first.
+     - Not built yet: the power-up bench with VIN before VDDL against the
+       node-range row.
+   * - L5, O4
+     - A dead-time bench on one channel leaves out the A0 pair and the other
+       drivers, and the first ss_hot corner had wcs passives, which is not the
+       worst case.
+     - major
+     - The bench runs the whole control strip with the fourteen switches as
+       load, 30 samples at each corner. ss_hot has bcs resistors and
+       capacitors.
+     - ss_hot with bcs passives is in the locked signoff corners. Not built
+       yet: the dead-time bench on the control strip.
+   * - B1
+     - Settling each bench from zero at seven codes and three corners, with the
+       fault re-runs, takes well over the 60-minute CI limit.
+     - critical
+     - Steady-state benches start from the loaded steady state of
+       ``meekap::exb`` and measure whole frames. Code 4 uses a two-step frame,
+       dead time runs on the control strip alone, and CI has a time budget per
+       item. Case 3 of the second review changes how long the steady-state
+       benches run.
+     - Not built yet: CI times of the converter benches. Each item is timed as
+       its part lands.
+   * - B2, L2, O3
+     - A switch at a quarter of its width lowers the efficiency at code 4 by
+       only a few points, far from the 55% limit.
+     - major
+     - The fault is planted on a switch of a parked capacitor, where it fails
+       the output-resistance row. The efficiency entry stays a listed miss, and
+       the design is not weakened to catch it.
+     - Not built yet: the quarter-width switch fault.
+   * - B2, L2
+     - An opened via on one of 23 units hardly changes Req, and the
+       self-adjusting ratio does not depend on capacitor values.
+     - minor
+     - The fault opens the via stack that is the only feed of C2.
+     - Not built yet: the opened C2 via fault (lvs and ratio error).
+   * - B5
+     - At a 51 um pitch, units of different capacitors cannot keep both the
+       Metal5 enclosure of MIM and the Metal5 spacing.
+     - minor
+     - Units of different capacitors are placed at a 51.8 um pitch.
+     - Not built yet: drc and lvs on the capacitor array.
+   * - B4
+     - At code 1, 200 uA and ss_hot the efficiency comes to about 29%, under the
+       40% stretch row.
+     - minor
+     - None. Stretch rows gate nothing, so the row is printed as unmet, and a
+       lower Req at code 1 stays a goal.
+     - Not built yet: the efficiency bench at code 1.
+
+Figures of the ron and qgate benches are in Switch benches, with the run that
+made them.
+
+Second review
+-------------
+
+The five cases of the second review were found by reading the plan and the
+specification, without simulation. None of the parts concerned exists yet, so
+no case has been simulated here. Each rule below is written into the reason of
+the pending row of the part that must meet it, and stays there until the part is
+built and its bench passes. The Where column
+names sections of meekap architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 15 32 16
+
+   * - Case
+     - Failing case
+     - Where
+     - Rule for the part
+     - Status
+   * - 1
+     - A jump from code 7 to code 1 puts about 2.5 V of excess across seven
+       switches, so the top plate of C1 reaches about 4.0 V. The jump from 1
+       to 7 pulls the bottom plate of C1 to about -0.7 V. The plan bounds the
+       nodes in steady state only.
+     - Converter, Codes and sequences, Sign-off (own rows)
+     - ``exb3_seq`` passes through each ratio in between and stays a fixed
+       number of frames on each. The ratio-change bench runs 1 to 7 and 7 to 1
+       at each corner against the 0.3 V node-range row.
+     - Not built yet, listed in signoff/pending under ``cell:exb3``, ``study:exb``.
+   * - 2
+     - With VDDL valid before VIN and STEP stopped, nothing in the VIN domain
+       resets the edge count or the registers. A power-up state with all
+       selects high joins VIN to VOUT through seven closed switches.
+     - Control path, Sign-off (own rows)
+     - A VIN power-on reset clears the edge count and the registers and holds
+       all switches open, whatever VDDL does. The power-up bench also runs
+       VDDL before VIN with STEP stopped.
+     - Not built yet, listed in signoff/pending under ``cell:nog``.
+   * - 3
+     - The steady-state benches start from the loaded state of the sizing model
+       and settle for one frame. With the model 450 ohm low at code 4, the
+       output time constant of at least 0.33 us exceeds the 0.2 us frame, and
+       the rout bench reads about 1470 ohm for a 1.65 kohm macro and passes.
+     - Sign-off (steady-state benches), Codes and sequences (loaded steady
+       state)
+     - The calculated start is kept, and whole frames are run until the frame
+       mean of V(VOUT) and each capacitor voltage repeat within a fixed
+       tolerance. The bench fails if a fixed frame count is reached first.
+     - Not built yet, listed in signoff/pending under ``meekap:spec:output_resistance``, ``meekap:spec:efficiency``, ``meekap:spec:ratio_error``.
+   * - 4
+     - If the host stops STEP at code 7 in the step that charges C3, the load
+       takes VOUT to near 0 V and C3 to about 3.3 V. On restart the chain holds
+       5.8 V against VOUT, and the bottom plate of C1 is pulled toward -1.6 V.
+     - Control path, Pins (STEP)
+     - All switches open once STEP has been missing for a number of periods
+       that the pins table states. ``exb3_seq`` has a restart input that begins
+       at ratio 1 and steps up as in case 1. A bench pauses STEP for 10 us at
+       code 7.
+     - Not built yet, listed in signoff/pending under ``cell:nog``, ``cell:exb3``.
+   * - 5
+     - The selects have no setup or hold time. A host that changes them 1 ns
+       before STEP, with slower select level shifters, can register a mixed
+       code such as {1 +1} at code 4, which puts 4.95 V against VOUT for a
+       whole step. The generated sources change the selects half a period
+       early, so the dead-time bench never applies this timing.
+     - Pins, Control path, Sign-off (dead-time bench)
+     - The pins table states setup and hold times of the selects against the
+       rising edge of STEP, from level-shifter and register delays over all
+       corners and mismatch. The dead-time bench drives the selects at both
+       limits and checks the registered code.
+     - Not built yet, listed in signoff/pending under ``meekap:spec:dead_time``, ``cell:lshift``.
+
+Case 3 is right. The plan's Sign-off section takes one frame of settling to be
+enough, which is true only when the calculated start is exact. The start comes
+from the sizing model that the bench is meant to check, so any remaining error
+pulls the figure toward the model, and the efficiency figure is flattered in
+the same way. The case takes the time constant from Cout alone, and the flying
+capacitors can only lengthen it. The frame-count bound of the fix counts against
+the steady-state item of the CI budget.
+
+Case 4 depends on case 1, because the restart from ratio 1 follows the same
+stepping rule. The locked dead-time row already asks for the worst host timing
+that the datasheet allows, which cannot be applied until the setup and hold
+times of case 5 exist.
+
+Cases that held
+---------------
+
+The reviewers of the first review worked the following cases, and they held
+against the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Case
+     - Covered once built
+   * - All nodes and floating plates stay within the rails in steady state at
+       all 27 codes.
+     - Not built yet: the enumeration test of ``meekap::exb`` and the
+       node-range row of the converter benches.
+   * - The code table and weights agree with a brute-force enumeration.
+     - Not built yet: the code count and rank tests of ``meekap::exb``, with
+       the fault that skips the -1 replacement.
+   * - The input charge is k/8 of the output charge.
+     - Not built yet: the charge balance of ``meekap::exb`` and the efficiency
+       bench.
+   * - A 20/40 um gate has about 210 ohm of on-resistance and draws about
+       0.2 pC per cycle from VIN.
+     - ron bench (tg swept rail to rail) and qgate bench, signoff spec rows,
+       with the pytest hand check of both figures.
+   * - The ratio error at 20 uA is at most 36 to 38 mV at ss_hot.
+     - Not built yet: the ratio bench on the extracted converter.
+   * - Start-up takes about 1.3 us.
+     - Not built yet: the startup bench.
+   * - The level shifter switches with its input at VDDL 1.08 V.
+     - Not built yet: the level shifter and the dead-time bench at ss_hot.
+   * - Shorted C3 plates fail LVS.
+     - Not built yet: the shorted C3 plates fault.
+
+A ratio change that brings parked capacitors back took a plate about 0.43 V
+beyond a rail in the switch-resistor model. That is outside the 0.3 V
+node-range row, so the case did not hold. It is pending with case 1 of the
+second review.

@@ -1,0 +1,113 @@
+Switch benches
+==============
+
+The cells sw_n, sw_p and tg are judged by two testbenches on the netlists that
+signoff extracts with wire resistance (``parasitics = "rc"``). The figures below
+come from ``signoff run signoff/meekap.toml`` on the extracted cells, three
+corners, no mismatch.
+
+On-resistance
+-------------
+
+``benches/ron.sp`` holds 10 mV across each switch and sweeps its node. The
+transmission gate is swept from VSS to VIN with GN at VIN and GP at VSS. sw_n is
+swept from VSS to a tenth of VIN and sw_p from VIN down to nine tenths of VIN,
+because the A0 pair only ever holds n0 at a rail. The figure is the least
+conductance of the sweep, and the bench also prints the node voltage there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sw_n (ohm)
+     - sw_p (ohm)
+     - tg (ohm)
+     - tg worst at (V)
+   * - tt
+     - 85.4
+     - 137.0
+     - 196.8
+     - 2.29
+   * - ss_hot
+     - 122.4
+     - 203.4
+     - 273.2
+     - 2.27
+   * - ff_cold
+     - 64.5
+     - 99.9
+     - 144.4
+     - 2.34
+
+Each row is bounded at 280 ohm. The transmission gate peaks near 2.3 V, where
+the nmos has little overdrive left and the pmos has not yet gained much. Its
+curve at ss_hot, from a 0.165 V step of the same deck, reads 113 ohm at 0 V, 212
+ohm at 1.65 V, 271 ohm at 2.31 V and 186 ohm at 3.3 V. The wire resistance of the
+straps adds about 9 ohm to sw_n and 5 ohm to tg against a capacitance-only
+extraction.
+
+Gate charge
+-----------
+
+``benches/qgate.sp`` switches each gate on and off once with 1 ns edges and
+integrates the current of the gate source over the rising edges only, because a
+CMOS driver takes charge from VIN only while it pulls a gate up. sw_n has its
+channel at VSS and sw_p at VIN, where each takes the most charge. The
+transmission gate is run at five signal levels from VSS to VIN, and the figure
+is the largest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sw_n (pC)
+     - sw_p (pC)
+     - tg (pC)
+   * - tt
+     - 0.140
+     - 0.174
+     - 0.231
+   * - ss_hot
+     - 0.134
+     - 0.169
+     - 0.226
+   * - ff_cold
+     - 0.147
+     - 0.181
+     - 0.239
+
+The transmission gate takes its most charge with its signal at a rail (0.239 pC
+at ff_cold) and 0.186 pC at mid-rail. The rows are bounded at 0.2 pC for each
+rail switch and 0.25 pC for the transmission gate.
+
+Note that the kit's hv devices default to ``pre_layout=1``, which adds an
+estimated overlap, while the extracted netlist sets ``pre_layout=0``. The
+schematic therefore reads about 30% more gate charge for the pmos than the
+layout (0.224 pC for sw_p at ss_hot).
+
+Areas
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area (um2)
+   * - sw_n
+     - -type n -w 20 -nf 4 -ring psub
+     - 106.48
+   * - sw_p
+     - -type p -w 40 -nf 4 -ring nwell
+     - 171.46
+   * - tg
+     - -wn 20 -wp 40 -nf 4
+     - 300.13
+
+Hand checks
+-----------
+
+``tests/test_hand_checks.py`` compares the tt figures with a plain-device
+operating point at the worst bias of each switch (``benches/hand/ron_op.sp``)
+and with the gate charge integrated from the small-signal gate capacitance
+(``benches/hand/cgg.sp``).
