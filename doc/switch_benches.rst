@@ -83,7 +83,11 @@ rail switch and 0.25 pC for the transmission gate.
 Note that the kit's hv devices default to ``pre_layout=1``, which adds an
 estimated overlap, while the extracted netlist sets ``pre_layout=0``. The
 schematic therefore reads about 30% more gate charge for the pmos than the
-layout (0.224 pC for sw_p at ss_hot).
+layout (0.224 pC for sw_p at ss_hot). On the schematic netlists at tt, sw_p
+reads 0.232 pC and tg 0.285 pC, which would miss their rows. Magic extracts 4.3
+fF of wiring capacitance from G to D and S of sw_p, which is less than the
+overlap that the model adds for a pre-layout device, so the extracted gate
+charge may read low. This margin risk is open.
 
 Areas
 -----
@@ -110,4 +114,7 @@ Hand checks
 ``tests/test_hand_checks.py`` compares the tt figures with a plain-device
 operating point at the worst bias of each switch (``benches/hand/ron_op.sp``)
 and with the gate charge integrated from the small-signal gate capacitance
-(``benches/hand/cgg.sp``).
+(``benches/hand/cgg.sp``). Both methods agree with the benches within 0.05%
+at tt. The on-resistance comparison runs on the schematic netlists, because the
+operating-point deck holds plain devices, and the gate-charge comparison runs on
+the extracted netlist of the qgate run.
