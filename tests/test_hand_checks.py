@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 HAND = ROOT / "benches" / "hand"
-PDK_ROOT = Path("/opt/pdk")
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 CONFIG = "signoff/meekap.toml"
 CORNER = "tt"
