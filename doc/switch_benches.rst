@@ -41,7 +41,8 @@ conductance of the sweep, and the bench also prints the node voltage there.
 
 Each row is bounded at 280 ohm. The transmission gate peaks near 2.3 V, where
 the nmos has little overdrive left and the pmos has not yet gained much. Its
-curve at ss_hot, from a 0.165 V step of the same deck, reads 113 ohm at 0 V, 212
+curve at ss_hot, from a copy of the same run's deck with a 0.165 V step and a
+print of every point, reads 113 ohm at 0 V, 212
 ohm at 1.65 V, 271 ohm at 2.31 V and 186 ohm at 3.3 V. The wire resistance of the
 straps adds about 9 ohm to sw_n and 5 ohm to tg against a capacitance-only
 extraction.
@@ -83,9 +84,10 @@ rail switch and 0.25 pC for the transmission gate.
 Note that the kit's hv devices default to ``pre_layout=1``, which adds an
 estimated overlap, while the extracted netlist sets ``pre_layout=0``. The
 schematic therefore reads about 30% more gate charge for the pmos than the
-layout (0.224 pC for sw_p at ss_hot). On the schematic netlists at tt, sw_p
-reads 0.232 pC and tg 0.285 pC, which would miss their rows. Magic extracts 4.3
-fF of wiring capacitance from G to D and S of sw_p, which is less than the
+layout (0.224 pC for sw_p at ss_hot). On the schematic netlists at tt
+(``signoff sim signoff/meekap.toml qgate --schematic``), sw_p reads 0.232 pC
+and tg 0.285 pC, which would miss their rows. The extracted netlist of sw_p
+holds 4.3 fF of wiring capacitance from G to D and S, which is less than the
 overlap that the model adds for a pre-layout device, so the extracted gate
 charge may read low. This margin risk is open.
 
@@ -114,7 +116,7 @@ Hand checks
 ``tests/test_hand_checks.py`` compares the tt figures with a plain-device
 operating point at the worst bias of each switch (``benches/hand/ron_op.sp``)
 and with the gate charge integrated from the small-signal gate capacitance
-(``benches/hand/cgg.sp``). Both methods agree with the benches within 0.05%
-at tt. The on-resistance comparison runs on the schematic netlists, because the
+(``benches/hand/cgg.sp``). In a run of that test, both methods agreed with
+the benches within 0.05% at tt. The on-resistance comparison runs on the schematic netlists, because the
 operating-point deck holds plain devices, and the gate-charge comparison runs on
 the extracted netlist of the qgate run.
