@@ -5,14 +5,16 @@ export PDK = ihp-sg13g2
 CELLS = sw_n sw_p tg
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG = signoff/meekap.toml
-PYTHON ?= python3
+# the venv of .ci/run holds pytest
+PYTHON ?= $(if $(wildcard build/venv/bin/python),$(abspath build/venv/bin/python),python3)
 
 LAYOUTS = $(CELLS:%=build/mag/%.mag)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
+GENERATED = build/generated/exb3_seq.v build/generated/exb3_frames.inc
 
-.PHONY: all layout netlist drc lvs pex resim views test ci clean
+.PHONY: all layout netlist generated regenerate drc lvs pex resim views test test-exb ci clean
 
-all: layout netlist
+all: layout netlist generated
 
 layout: $(LAYOUTS)
 
@@ -31,14 +33,28 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is no .subckt $*"; cat $@; rm -f $@; exit 1; }
 
+# the sequencer and the bench sources are committed; signoff holds them
+# equal to a fresh generation
+generated: $(GENERATED)
+
+$(GENERATED) &: tcl/generate.tcl $(wildcard tcl/meekap/*.tcl)
+	tclsh tcl/generate.tcl build/generated
+
+regenerate: generated
+	cp build/generated/exb3_seq.v views/exb3_seq.v
+	cp build/generated/exb3_frames.inc benches/exb3_frames.inc
+
 drc lvs pex: all
 	signoff run $(CONFIG) --only $@
 
 resim: all
 	signoff run $(CONFIG) --only spec
 
-views: all
-	@echo "no hand-over views are built yet; they are listed in signoff/pending as view:*"
+views: generated
+	@echo "build/generated/exb3_seq.v is the host sequencer; the other hand-over views are listed in signoff/pending as view:*"
+
+test-exb:
+	$(PYTHON) -m pytest -q tests/test_exb.py $(PYTEST_ARGS)
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -6,8 +6,9 @@ sit in one series chain and give the seven ratios k/8 of a 3.3 V input by the
 extended-binary method. The findings below were raised against its plan
 (meekap architecture) and name the test or run that covers each of them.
 
-So far only the switch and transmission-gate cells and their ron and qgate
-benches are built. Where the covering part does not exist yet, the tables say so.
+So far the switch and transmission-gate cells with their ron and qgate
+benches, and ``meekap::exb`` with the host sequencer and the frame sources, are
+built. Where the covering part does not exist yet, the tables say so.
 
 First review
 ------------
@@ -94,8 +95,10 @@ These findings come from Design review of the exb3 plan.
        dead time runs on the control strip alone, and CI has a time budget per
        item. Case 3 of the second review changes how long the steady-state
        benches run.
-     - Not built yet: CI times of the converter benches. Each item is timed as
-       its part lands.
+     - ``meekap::exb`` gives the loaded steady state of a frame, and
+       tests/test_exb_chain.py compares it with the switch-resistor model of
+       the chain (Codes and frames). Not built yet: CI times of the converter
+       benches. Each item is timed as its part lands.
    * - B2, L2, O3
      - A switch at a quarter of its width lowers the efficiency at code 4 by
        only a few points, far from the 55% limit.
@@ -226,13 +229,14 @@ against the plan.
      - Covered once built
    * - All nodes and floating plates stay within the rails in steady state at
        all 27 codes.
-     - Not built yet: the enumeration test of ``meekap::exb`` and the
-       node-range row of the converter benches.
+     - tests/test_exb.py (node and plate tests, and an exhaustive enumeration
+       of the 26 codes that K = 1 to 7 have). Not built yet: the node-range row
+       of the converter benches.
    * - The code table and weights agree with a brute-force enumeration.
-     - Not built yet: the code count and rank tests of ``meekap::exb``, with
-       the fault that skips the -1 replacement.
+     - tests/test_exb.py (code count, rank and table tests against a
+       brute-force enumeration), and the fault exb_skips_minus_one.
    * - The input charge is k/8 of the output charge.
-     - Not built yet: the charge balance of ``meekap::exb`` and the efficiency
+     - tests/test_exb.py (charge balance). Not built yet: the efficiency
        bench.
    * - A 20/40 um gate has about 210 ohm of on-resistance and draws about
        0.2 pC per cycle from VIN.
@@ -247,7 +251,83 @@ against the plan.
    * - Shorted C3 plates fail LVS.
      - Not built yet: the shorted C3 plates fault.
 
+The review speaks of 27 codes. The ratios K = 1 to 7 have 26 codes between
+them (4, 3, 5, 2, 5, 3 and 4), and all 26 were checked.
+
 A ratio change that brings parked capacitors back took a plate about 0.43 V
 beyond a rail in the switch-resistor model. That is outside the 0.3 V
 node-range row, so the case did not hold. It is pending with case 1 of the
 second review.
+
+Third review
+------------
+
+These findings come from the third round of Design review of the exb3 plan,
+on the control-path changes. None of the parts concerned exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 28 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A restart after a STEP pause at ratio 7 leaves the rails at almost any
+       pause length, because VOUT has drifted from what the chain holds.
+     - critical
+     - Soft mode limits the charge per step, and the restart ratio follows
+       VOUT.
+     - Not built yet: own:step_pause.
+   * - R2
+     - The hold can end on codes that the host sent before it knew of the
+       hold.
+     - major
+     - The sequencer presents the restart code whenever it samples READY low,
+       and the hold outlasts its READY latency by one edge.
+     - Not built yet: own:power_up, own:step_pause. exb3_seq has no READY
+       input yet.
+   * - R3
+     - A single inverter on VDDL drives READY high while VIN is missing.
+     - major
+     - READY comes through a non-inverting buffer from an active-high run node
+       that is pulled low by default.
+     - Not built yet: own:power_up.
+   * - R4
+     - Cold start and a one-ratio step at 200 uA take plates beyond the 0.3 V
+       node range.
+     - major
+     - Soft mode covers start-up and every ratio change.
+     - Not built yet: own:node_range_ratio_change, startup bench.
+   * - R5
+     - CI overruns 60 minutes at the plan's own simulation rate.
+     - major
+     - Step budgets for every own row, shared runs, own rows at their worst
+       corner only in CI.
+     - Not built yet: CI timing of the converter benches.
+
+Found while building meekap::exb
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Case
+     - Outcome
+   * - The code table of the plan lists the codes of K = 5 in an order that no
+       breadth-first spawn gives.
+     - The plan's table is in ascending order of the digits. ``meekap::exb``
+       lists codes in that order, and tests/test_exb.py holds it to the table.
+   * - The frame sources played every select low for a code outside 1 to 7,
+       so a bench with a wrong code would have run a converter that never
+       switches.
+     - A guard resistor in ``exb3_frames`` makes ngspice stop with an error
+       for such a code, tested in tests/test_exb_chain.py.
+   * - The float solver of the loaded steady state divided integers as
+       integers when handed a matrix of whole numbers.
+     - Found by its own test with a singular integer matrix. It now divides as
+       floating point. Within ``meekap::exb`` the matrices were always floating
+       point, so no printed figure was affected.
