@@ -69,9 +69,10 @@ codes to zero and the sum of q to one, where q is a code's share of the output
 charge. Where the balance leaves free parameters (K = 3 and 5 at N = 3) the
 solution of least Euclidean norm is taken, and the report says so. A negative
 share fails. The frame length is the least common denominator of the shares,
-and at most eight steps. Every arrangement of the steps is searched: the
-frame with the most direction changes of all capacitors wins, then the one
-with the smallest charge swing, then the first in order. The report gives
+and at most eight steps. Every arrangement of the steps that starts with the
+first code is searched, because rotations of a frame score alike. The frame
+with the most direction changes of all capacitors wins, then the one with the
+smallest charge swing, then the first in order. The report gives
 each capacitor's direction changes against the most that its step counts
 allow.
 

@@ -537,3 +537,19 @@ def test_code_count_limit(tmp_path, dropped, refused):
         assert result.returncode == 1 and "spawned 3 codes, fewer than the 4" in result.stdout
     else:
         assert "fewer than" not in result.stdout
+
+
+# a frame of eight steps is the longest that exb3 plays
+@pytest.mark.parametrize("weights, refused", [("{{1 8} {7 8}}", False), ("{{1 16} {15 16}}", True)])
+def test_frame_length_limit(tmp_path, weights, refused):
+    result = tcl(tmp_path, f"""
+        if {{[catch {{meekap::exb::Frame test x/8 {{{{0 1 0 0}} {{1 -1 0 0}}}} {weights}}} message]}} {{
+            puts $message
+            exit 1
+        }}
+        puts [llength [dict get $message steps]]
+    """)
+    if refused:
+        assert result.returncode == 1 and "frame of 16 steps, more than 8" in result.stdout
+    else:
+        assert result.returncode == 0 and result.stdout.split() == ["8"], result.stdout + result.stderr

@@ -640,6 +640,29 @@ proc meekap::exb::SolveFloat {cmd matrix rhs} {
     return $solution
 }
 
+# select bits of every step of the frame of each exb3 ratio, for the
+# generated sequencer and frame sources
+proc meekap::exb::FrameSelects {cmd} {
+    set frames {}
+    for {set k 1} {$k <= 7} {incr k} {
+        set exb [meekap::exb 3 $k/8 -quiet]
+        set frame [dict get $exb frame]
+        if {[llength $frame] ni {2 4 8}} {
+            error "$cmd: frame of $k/8 has [llength $frame] steps, not 2, 4 or 8"
+        }
+        set steps {}
+        foreach code $frame s [meekap::exact::Range [llength $frame]] {
+            set bits [lindex [dict get $exb selects] $code]
+            if {[llength $bits] != 7 || ![regexp {^[01]{7}$} [join $bits ""]]} {
+                error "$cmd: step $s of $k/8 has select bits \"$bits\", not seven 0/1 values"
+            }
+            lappend steps $bits
+        }
+        dict set frames $k $steps
+    }
+    return $frames
+}
+
 # dithering between ratios: the mean output of a host that plays n1 frames
 # of the first ratio, then n2 of the second, and so on
 proc meekap::exb::dither {pairs} {

@@ -7,20 +7,9 @@ proc meekap::exb_spice {path} {
 
     # codes of every ratio with each select high, step by step
     set high {}
-    for {set k 1} {$k <= 7} {incr k} {
-        set exb [meekap::exb 3 $k/8 -quiet]
-        set frame [dict get $exb frame]
-        set selects [dict get $exb selects]
-        if {[llength $frame] ni {2 4 8}} {
-            error "$cmd: frame of $k/8 has [llength $frame] steps, not 2, 4 or 8"
-        }
+    dict for {k steps} [meekap::exb::FrameSelects $cmd] {
         for {set s 0} {$s < $period} {incr s} {
-            set code [lindex $frame [expr {$s % [llength $frame]}]]
-            set bits [lindex $selects $code]
-            if {![regexp {^[01]{7}$} [join $bits ""]] || [llength $bits] != 7} {
-                error "$cmd: step $s of $k/8 has select bits \"$bits\", not seven 0/1 values"
-            }
-            foreach name $names bit $bits {
+            foreach name $names bit [lindex $steps [expr {$s % [llength $steps]}]] {
                 if {$bit} {
                     dict lappend high $name,$s $k
                 }

@@ -5,29 +5,18 @@ proc meekap::exb_verilog {path} {
     set outputs {a0 l1 h1 l2 h2 l3 h3}
 
     # frame table of every ratio
+    set frames [meekap::exb::FrameSelects $cmd]
     set lasts {}
     set cases {}
-    for {set k 1} {$k <= 7} {incr k} {
-        set exb [meekap::exb 3 $k/8 -quiet]
-        set frame [dict get $exb frame]
-        set selects [dict get $exb selects]
-        if {[llength $frame] ni {2 4 8}} {
-            error "$cmd: frame of $k/8 has [llength $frame] steps, not 2, 4 or 8"
-        }
-        lappend lasts "        3'd$k: frame_last = 3'd[expr {[llength $frame] - 1}];"
+    dict for {k steps} $frames {
+        lappend lasts "        3'd$k: frame_last = 3'd[expr {[llength $steps] - 1}];"
         set s 0
-        foreach code $frame {
-            set bits [lindex $selects $code]
-            if {[llength $bits] != 7 || ![regexp {^[01]{7}$} [join $bits ""]]} {
-                error "$cmd: step $s of $k/8 has select bits \"$bits\", not seven 0/1 values"
-            }
-            if {$k == 1 && $s == 0} {
-                set reset_bits [join $bits ""]
-            }
+        foreach bits $steps {
             lappend cases "        {3'd$k, 3'd$s}: select_bits = 7'b[join $bits ""];"
             incr s
         }
     }
+    set reset_bits [join [lindex [dict get $frames 1] 0] ""]
 
     set lines {}
     lappend lines \
