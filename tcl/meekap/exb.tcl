@@ -681,18 +681,13 @@ proc meekap::exb::dither {pairs} {
         }
         set n [Log2 $denominator]
         set result [meekap::exb $n $fraction -quiet]
-        lassign [split [dict get $result voltages VOUT] /] a b
-        if {$b eq ""} {
-            set b 1
-        }
-        set sum [Add $sum [Mul [Frac $a $b] [Frac $count]]]
+        set sum [Add $sum [Mul [FracOf [dict get $result voltages VOUT]] [Frac $count]]]
         incr frames $count
     }
     return [Text [Div $sum [Frac $frames]]]
 }
 
-# the N of a denominator 2^N, or 0 when it is no such power, which
-# meekap::exb then refuses
+# the N of a denominator 2^N, or 0 when it is no such power
 proc meekap::exb::Log2 {denominator} {
     if {![regexp {^[1-9][0-9]*$} $denominator]} {
         return 0
