@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-CELLS = sw_n sw_p tg
+CELLS = sw_n sw_p tg tg_40_80
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG = signoff/meekap.toml
 # the venv of .ci/run holds pytest
@@ -10,7 +10,8 @@ PYTHON ?= $(if $(wildcard build/venv/bin/python),$(abspath build/venv/bin/python
 
 LAYOUTS = $(CELLS:%=build/mag/%.mag)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
-GENERATED = build/generated/exb3_seq.v build/generated/exb3_frames.inc
+GENERATED = build/generated/exb3_seq.v build/generated/exb3_frames.inc build/generated/exb3_sizes.tcl
+SWITCH_TABLE = build/generated/switch_table.tcl
 
 .PHONY: all layout netlist generated regenerate drc lvs pex resim views test test-exb ci clean
 
@@ -33,16 +34,23 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is no .subckt $*"; cat $@; rm -f $@; exit 1; }
 
-# the sequencer and the bench sources are committed; signoff holds them
-# equal to a fresh generation
-generated: $(GENERATED)
+# the sequencer, the bench sources, the switch table and the sizes are
+# committed; signoff holds them equal to a fresh generation
+generated: $(GENERATED) $(SWITCH_TABLE)
 
 $(GENERATED) &: tcl/generate.tcl $(wildcard tcl/meekap/*.tcl)
 	tclsh tcl/generate.tcl build/generated
 
-regenerate: generated
+$(SWITCH_TABLE): tcl/switch_table.tcl benches/switch_table.sp signoff/meekap.limits.toml $(NETLISTS)
+	tclsh tcl/switch_table.tcl $@
+
+# the sizes follow the switch table, so the table is copied first
+regenerate: $(SWITCH_TABLE)
+	cp $(SWITCH_TABLE) tcl/meekap/switch_table.tcl
+	$(MAKE) generated
 	cp build/generated/exb3_seq.v views/exb3_seq.v
 	cp build/generated/exb3_frames.inc benches/exb3_frames.inc
+	cp build/generated/exb3_sizes.tcl tcl/meekap/exb3_sizes.tcl
 
 drc lvs pex: all
 	signoff run $(CONFIG) --only $@

@@ -1,4 +1,4 @@
-gate charge drawn from VIN per on-off cycle of sw_n, sw_p and tg
+gate charge drawn from VIN per on-off cycle of sw_n, sw_p, tg and tg_40_80
 
 vin vin 0 {vdd}
 vss vss 0 0
@@ -33,6 +33,24 @@ xtg2 sig2 sig2 gn2 gp2 vss vin tg
 xtg3 sig3 sig3 gn3 gp3 vss vin tg
 xtg4 sig4 sig4 gn4 gp4 vss vin tg
 
+* the wide transmission gate of the parked switches at the same levels, with
+* gate sources of its own
+vwn0 wn0 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
+vwp0 wp0 0 pulse({vdd} 0 10n 1n 1n 49n 100n)
+vwn1 wn1 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
+vwp1 wp1 0 pulse({vdd} 0 10n 1n 1n 49n 100n)
+vwn2 wn2 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
+vwp2 wp2 0 pulse({vdd} 0 10n 1n 1n 49n 100n)
+vwn3 wn3 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
+vwp3 wp3 0 pulse({vdd} 0 10n 1n 1n 49n 100n)
+vwn4 wn4 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
+vwp4 wp4 0 pulse({vdd} 0 10n 1n 1n 49n 100n)
+xwide0 sig0 sig0 wn0 wp0 vss vin tg_40_80
+xwide1 sig1 sig1 wn1 wp1 vss vin tg_40_80
+xwide2 sig2 sig2 wn2 wp2 vss vin tg_40_80
+xwide3 sig3 sig3 wn3 wp3 vss vin tg_40_80
+xwide4 sig4 sig4 wn4 wp4 vss vin tg_40_80
+
 .control
 tran 10p 100n
 
@@ -57,4 +75,18 @@ foreach k 0 1 2 3 4
   end
 end
 print qg_tg qg_tg_at
+
+let qg_tg_40_80 = 0
+let qg_tg_40_80_at = 0
+foreach k 0 1 2 3 4
+  meas tran charge_n integ i(vwn$k) from=10n to=20n
+  meas tran charge_p integ i(vwp$k) from=60n to=70n
+  let charge = -(charge_n+charge_p)*1e12
+  print charge
+  if charge > qg_tg_40_80
+    let qg_tg_40_80 = charge
+    let qg_tg_40_80_at = v(sig$k)[0]
+  end
+end
+print qg_tg_40_80 qg_tg_40_80_at
 .endc

@@ -1,4 +1,4 @@
-on-resistance of sw_n, sw_p and tg at their worst conducting voltage
+on-resistance of sw_n, sw_p, tg and tg_40_80 at their worst conducting voltage
 .param vdiff=10m
 
 * supplies
@@ -25,12 +25,17 @@ vhigh_tg high_tg node_tg {vdiff/2}
 vlow_tg node_tg low_tg {vdiff/2}
 xtg high_tg low_tg vin vss vss vin tg
 
+bnode_tg_40_80 node_tg_40_80 0 v={vdd}*v(frac)
+vhigh_tg_40_80 high_tg_40_80 node_tg_40_80 {vdiff/2}
+vlow_tg_40_80 node_tg_40_80 low_tg_40_80 {vdiff/2}
+xtg_40_80 high_tg_40_80 low_tg_40_80 vin vss vss vin tg_40_80
+
 .control
 dc vfrac 0 1 2.5m
 
 * the least conductance is the worst point, and a current of the wrong sign
 * gives a negative one, so it is picked and fails the row
-foreach dut sw_n sw_p tg
+foreach dut sw_n sw_p tg tg_40_80
   let conductance = -i(vhigh_{$dut})/(v(high_{$dut})-v(low_{$dut}))
   let worst = 0
   let k = 1

@@ -7,7 +7,8 @@ extended-binary method. The findings below were raised against its plan
 (meekap architecture) and name the test or run that covers each of them.
 
 So far the switch and transmission-gate cells with their ron and qgate
-benches, and ``meekap::exb`` with the host sequencer and the frame sources, are
+benches, ``meekap::exb`` with the host sequencer and the frame sources, and
+``meekap::size`` with the switch table, the 1:1 bench and the chain model are
 built. Where the covering part does not exist yet, the tables say so.
 
 First review
@@ -47,9 +48,12 @@ These findings come from Design review of the exb3 plan.
        reference test.
      - major
      - Each coth term takes only the loop of its own capacitor. Switches outside
-       any capacitor loop add their R q^2 loss once.
-     - Not built yet: the 1:1 bench and the switch-resistor model of the chain
-       at codes 3 and 4.
+       any capacitor loop add their R q^2 loss once. In exb3 every closed
+       switch of a step is in that step's one loop, so ``meekap::size`` takes
+       one coth term per step over the whole loop (Sizing, Method).
+     - tests/test_one_to_one.py (the 1:1 bench within 0.004% of the rule) and
+       tests/test_size.py (the chain model at every code, within 5.2%).
+       Figures in Sizing.
    * - B3, O5
      - Code 4 at ss_hot sits at about 96% of the output-resistance limit before
        straps, and the transmission gate is weakest near 2.3 V rather than at
@@ -58,7 +62,10 @@ These findings come from Design review of the exb3 plan.
      - Switches are sized from the gate resistance curve to 1.2 kohm at ss_hot
        with the extracted straps, and the switches of parked capacitors are
        widened first.
-     - ron bench (tg swept rail to rail), signoff spec rows. Not built yet: the
+     - ron bench (tg swept rail to rail), signoff spec rows. ``meekap::size``
+       looks up every switch at its node voltage in the switch table, widens
+       the parked group first and meets 1.2 kohm at ss_hot with 15 ohm of
+       strap allowance for each switch (1101 ohm, Sizing). Not built yet: the
        rout bench on the extracted converter at ss_hot.
    * - L1
      - Ripple at ff_cold and code 3 is wider than the 2% settling band, so
@@ -66,7 +73,10 @@ These findings come from Design review of the exb3 plan.
      - critical
      - Start-up and load-step recovery are judged on the frame mean of
        V(VOUT). The sizing bounds ripple at ff_cold.
-     - Not built yet: the startup bench at ff_cold.
+     - ``meekap::size`` bounds the code-3 ripple at its worst corner to 80 mV
+       and raises the step clock otherwise. The sized converter gives 53.3 mV
+       at ff_cold, and the chain model 49.2 mV (tests/test_size.py). Not built
+       yet: the startup bench at ff_cold.
    * - L4
      - When VIN rises before VDDL, the level shifters keep a random state, and
        a static code can pull a plate far below VSS.
@@ -331,3 +341,38 @@ Found while building meekap::exb
      - Found by its own test with a singular integer matrix. It now divides as
        floating point. Within ``meekap::exb`` the matrices were always floating
        point, so no printed figure was affected.
+
+Found while building meekap::size
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Case
+     - Outcome
+   * - Read with each capacitor's own two switches in its coth term and the
+       rail and parked switches added as conduction loss, the sizing rule
+       gives 1218 ohm at code 4 and ss_hot against 1074 ohm from the chain
+       model. That is 13% high and misses the 10% bar of the chain
+       comparison.
+     - With one capacitor in the chain, the capacitor's coth term already
+       holds the whole charge-transfer loss of the loop, and the conduction
+       loss of the other switches adds to it. ``meekap::size`` puts every
+       closed switch of a step into one loop, which counts each resistance
+       once and gives 1101 ohm. tests/test_size.py computes both readings.
+   * - Swept in one direction, as benches/ron.sp does, the off points of the
+       switch table read negative resistance, because junction leakage flows
+       against the channel current.
+     - benches/switch_table.sp reverses the 10 mV and counts only the current
+       that reverses with it, at tight solver tolerances. Every point is
+       positive, and the on points agree with plain devices within 0.2%.
+   * - The chain model stopped with a singular matrix during dead times when
+       the switch curves held the 1e15 ohm of off switches and the switch
+       elements had a ratio of 1e15 between off and on resistance.
+     - ``meekap::size::curves`` writes at most 1 Mohm, and the switch elements
+       have 10 mohm on and 1 Gohm off.
+   * - Widened one capacitor at a time, the parked switches of C2 and C3 came
+       out at different widths, which needs two new cells.
+     - The B switches of every capacitor parked through both code-4 steps
+       form one group. One new cell, tg_40_80, serves all four.

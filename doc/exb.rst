@@ -100,7 +100,9 @@ n0 through the capacitors in the chain to VOUT, open for the first tdead of
 the step. Each step is one matrix exponential of the linear circuit, and the
 periodic solution of the frame gives the capacitor voltages and VOUT at the
 start of step 0, the frame mean of V(VOUT) and the output resistance
-(K/2^N VIN less the mean, over iload).
+(K/2^N VIN less the mean, over iload). The ripple is the peak-to-peak V(VOUT)
+of the frame, sampled at the end of each dead time and 40 times in every
+step.
 
 Results for exb3
 ----------------

@@ -1,7 +1,7 @@
 Switch benches
 ==============
 
-The cells sw_n, sw_p and tg are judged by two testbenches on the netlists that
+The cells sw_n, sw_p, tg and tg_40_80 are judged by two testbenches on the netlists that
 signoff extracts with wire resistance (``parasitics = "rc"``). The figures below
 come from ``signoff run signoff/meekap.toml`` on the extracted cells, three
 corners, no mismatch.
@@ -23,23 +23,30 @@ conductance of the sweep, and the bench also prints the node voltage there.
      - sw_p (ohm)
      - tg (ohm)
      - tg worst at (V)
+     - tg_40_80 (ohm)
    * - tt
      - 85.4
      - 137.0
      - 196.8
      - 2.29
+     - 99.0
    * - ss_hot
      - 122.4
      - 203.4
      - 273.2
      - 2.27
+     - 137.2
    * - ff_cold
      - 64.5
      - 99.9
      - 144.4
      - 2.34
+     - 72.8
 
-Each row is bounded at 280 ohm. The transmission gate peaks near 2.3 V, where
+Each row is bounded at 280 ohm, and tg_40_80 at 140 ohm, because the sizing
+takes it at half the on-resistance of tg. It reads within 1% of half of tg
+at every corner, with its worst point at the same node voltage, which bears out
+that on-resistance scales with width, straps included. The transmission gate peaks near 2.3 V, where
 the nmos has little overdrive left and the pmos has not yet gained much. Its
 curve at ss_hot, from a copy of the same run's deck with a 0.165 V step and a
 print of every point, reads 113 ohm at 0 V, 212
@@ -64,22 +71,27 @@ is the largest.
      - sw_n (pC)
      - sw_p (pC)
      - tg (pC)
+     - tg_40_80 (pC)
    * - tt
      - 0.140
      - 0.174
      - 0.231
+     - 0.464
    * - ss_hot
      - 0.134
      - 0.169
      - 0.226
+     - 0.454
    * - ff_cold
      - 0.147
      - 0.181
      - 0.239
+     - 0.479
 
 The transmission gate takes its most charge with its signal at a rail (0.239 pC
 at ff_cold) and 0.186 pC at mid-rail. The rows are bounded at 0.2 pC for each
-rail switch and 0.25 pC for the transmission gate.
+rail switch, 0.25 pC for the transmission gate and 0.5 pC for tg_40_80, which
+the sizing takes at twice the charge of tg.
 
 Note that the kit's hv devices default to ``pre_layout=1``, which adds an
 estimated overlap, while the extracted netlist sets ``pre_layout=0``. The
@@ -109,6 +121,9 @@ Areas
    * - tg
      - -wn 20 -wp 40 -nf 4
      - 300.13
+   * - tg_40_80
+     - -wn 40 -wp 80 -nf 4
+     - 495.55
 
 Hand checks
 -----------

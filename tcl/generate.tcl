@@ -9,3 +9,4 @@ set folder [lindex $argv 0]
 file mkdir $folder
 meekap::exb_verilog [file join $folder exb3_seq.v]
 meekap::exb_spice [file join $folder exb3_frames.inc]
+meekap::size::write [file join $folder exb3_sizes.tcl] [meekap::size -quiet]

@@ -5,6 +5,9 @@ namespace eval meekap::exb {
     variable most_capacitors 3
     variable most_steps 8
     variable load_options {-iload -rloop -fstep -cfly -cout}
+
+    # VOUT is sampled this many times in every step for the ripple
+    variable ripple_points 40
 }
 
 proc meekap::exb {args} {
@@ -460,6 +463,7 @@ proc meekap::exb::TextDict {values} {
 # the state is the used capacitor voltages, VOUT, the integral of VOUT and
 # a constant one, so that each step is one matrix exponential
 proc meekap::exb::Steady {cmd result voltages opts} {
+    variable ripple_points
     set codes [dict get $result codes]
     set used [dict get $result used]
     set vin [dict get $opts -vin]
@@ -490,6 +494,7 @@ proc meekap::exb::Steady {cmd result voltages opts} {
     set dead [Expm $open $tdead]
 
     set maps {}
+    set parts {}
     foreach code $codes r $rloop {
         set m $open
         set loop {}
@@ -508,6 +513,7 @@ proc meekap::exb::Steady {cmd result voltages opts} {
             lset m $vout $col [expr {[lindex $m $vout $col] + [lindex $current $col] / ($cout * $r)}]
         }
         lappend maps [MatMul [Expm $m [expr {$step - $tdead}]] $dead]
+        lappend parts [Expm $m [expr {($step - $tdead) / $ripple_points}]]
     }
 
     set frame [Identity $size]
@@ -536,18 +542,43 @@ proc meekap::exb::Steady {cmd result voltages opts} {
     set period [expr {$step * [llength [dict get $result frame]]}]
     set mean [expr {$area / $period}]
 
+    # ripple: VOUT sampled through every step of one frame from the start
+    set state [concat $start 0.0 1.0]
+    set low [lindex $start end]
+    set high $low
+    foreach index [dict get $result frame] {
+        set state [MatVec $dead $state]
+        set low [expr {min($low, [lindex $state $vout])}]
+        set part [lindex $parts $index]
+        for {set p 0} {$p < $ripple_points} {incr p} {
+            set state [MatVec $part $state]
+            set low [expr {min($low, [lindex $state $vout])}]
+            set high [expr {max($high, [lindex $state $vout])}]
+        }
+    }
+
     set starts {}
     foreach j $used value [lrange $start 0 end-1] {
         dict set starts C$j $value
     }
     dict set starts VOUT [lindex $start end]
     set steady [dict create vin $vin iload $iload fstep [dict get $opts -fstep] tdead $tdead \
-        start $starts mean_vout $mean]
+        start $starts mean_vout $mean ripple [expr {$high - $low}]]
     if {$iload > 0} {
         set ideal [expr {[Double [dict get $voltages VOUT]] * $vin}]
         dict set steady rout [expr {($ideal - $mean) / $iload}]
     }
     return $steady
+}
+
+proc meekap::exb::MatVec {m v} {
+    return [lmap row $m {
+        set sum 0.0
+        foreach a $row x $v {
+            set sum [expr {$sum + $a * $x}]
+        }
+        set sum
+    }]
 }
 
 proc meekap::exb::Zeros {size} {
@@ -799,6 +830,7 @@ proc meekap::exb::Report {result system balance vin} {
         if {[dict exists $steady rout]} {
             lappend lines [format "  output resistance %.1f ohm" [dict get $steady rout]]
         }
+        lappend lines [format "  ripple of VOUT %.2f mV peak to peak" [expr {[dict get $steady ripple] * 1e3}]]
     }
     return [join $lines \n]
 }
