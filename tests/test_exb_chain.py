@@ -2,12 +2,14 @@ import functools
 import json
 import os
 import re
-import subprocess
 from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import tools
+from tools import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "chain.sp"
@@ -55,19 +57,8 @@ wrdata frames.txt {vectors}
 """
 
 
-class SimulationError(Exception):
-    pass
-
-
 def run(command, **options):
-    try:
-        return subprocess.run(
-            command, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=TIMEOUT, **options
-        )
-    except FileNotFoundError:
-        pytest.fail(f"{command[0]} is not installed")
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{command[0]} did not finish within {TIMEOUT} s")
+    return tools.run(command, TIMEOUT, **options)
 
 
 @functools.cache

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from tools import number
+
 ROOT = Path(__file__).resolve().parent.parent
 HAND = ROOT / "benches" / "hand"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -18,21 +20,11 @@ CELLS = ["sw_n", "sw_p", "tg"]
 RON_TOLERANCE = 0.15
 QGATE_TOLERANCE = 0.20
 
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 PROJECT_PARTS = [".magicrc", "signoff", "benches", "mag", "tcl", "xschem", "build/mag", "build/netlist"]
 
 
 def environment():
     return dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
-
-
-def number(text):
-    if not NUMBER.fullmatch(text):
-        raise ValueError(f"not a number: {text!r}")
-    value = float(text)
-    if not math.isfinite(value):
-        raise ValueError(f"not a finite number: {text!r}")
-    return value
 
 
 def bench_figures(output, bench, corner, names):

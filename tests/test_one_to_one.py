@@ -2,10 +2,12 @@ import functools
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import tools
+from tools import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "one_to_one.sp"
@@ -26,19 +28,8 @@ REPEAT_LIMIT = 1e-3
 CURRENTS = ["iout_last", "iout_before"]
 
 
-class SimulationError(Exception):
-    pass
-
-
 def run(command, **options):
-    try:
-        return subprocess.run(
-            command, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=TIMEOUT, **options
-        )
-    except FileNotFoundError:
-        pytest.fail(f"{command[0]} is not installed")
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{command[0]} did not finish within {TIMEOUT} s")
+    return tools.run(command, TIMEOUT, **options)
 
 
 def resistance(b):

@@ -2,10 +2,12 @@ import functools
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import tools
+from tools import SimulationError, number
 
 ROOT = Path(__file__).resolve().parent.parent
 EVAL = ROOT / "tests" / "cases" / "size_eval.tcl"
@@ -41,19 +43,8 @@ CHAIN_FRAMES = 10
 CHAIN_CASES = [(k, corner) for k in (3, 4) for corner in CORNERS] + [(k, "ss_hot") for k in (1, 2, 5, 6, 7)]
 
 
-class SimulationError(Exception):
-    pass
-
-
 def run(command, **options):
-    try:
-        return subprocess.run(
-            command, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=TIMEOUT, **options
-        )
-    except FileNotFoundError:
-        pytest.fail(f"{command[0]} is not installed")
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{command[0]} did not finish within {TIMEOUT} s")
+    return tools.run(command, TIMEOUT, **options)
 
 
 def tcl(script):
@@ -68,13 +59,6 @@ def refused(script):
     assert result.returncode == 1, f"{script} was not refused: {result.stdout}{result.stderr}"
     assert result.stdout.startswith("ERROR: "), result.stdout
     return result.stdout
-
-
-def number(text):
-    value = float(text)
-    if not math.isfinite(value):
-        raise ValueError(f"not a finite number: {text!r}")
-    return value
 
 
 def parse_figures(text):

@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import shutil
@@ -8,6 +7,8 @@ import tomllib
 from pathlib import Path
 
 import pytest
+
+from tools import number
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -29,7 +30,6 @@ PROJECT_PARTS = [
 # schematic gate charge at tt from doc/switch_benches.rst, in pC
 DOC_QGATE = {"sw_p": 0.232, "tg": 0.285}
 
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 # the table as plain lines, read by tclsh itself
 DUMP = """
@@ -53,15 +53,6 @@ def tool(name):
     path = shutil.which(name)
     assert path, f"{name} is not on PATH"
     return path
-
-
-def number(text):
-    if not NUMBER.fullmatch(text):
-        raise ValueError(f"not a number: {text!r}")
-    value = float(text)
-    if not math.isfinite(value):
-        raise ValueError(f"not a finite number: {text!r}")
-    return value
 
 
 def run(command, folder, env=None):
