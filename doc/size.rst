@@ -97,7 +97,7 @@ switches again. At code 4 and ss_hot that reading gives 1218 ohm against
 1074 ohm from the chain model, 13% high, while the loop per step gives
 1101 ohm (tests/test_size.py, test_split_reading_counts_the_loop_twice).
 
-The widths grow in groups of equal gain, by half the reference width at a
+The widths grow by groups, by half the reference width at a
 time, up to three times it:
 
 .. list-table::
