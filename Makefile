@@ -2,18 +2,24 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-CELLS = sw_n sw_p tg tg_40_80
+CELLS = sw_n sw_p tg tg_40_80 exb3_cfly exb3_cout cap_demo
+# the capacitor units are leaves in mag/, netlisted for signoff
+LEAVES = mosn mosp
+# ringed cells for the ring-continuity check, as TOP:GUARDED:KIND
+RINGS = sw_n:sw_n_core:psub sw_p:sw_p_core:nwell tg:hvn_finger:psub tg:hvp_finger:nwell \
+	tg_40_80:hvn_finger:psub tg_40_80:hvp_finger:nwell
+PYTHON_EXE ?= /opt/eda/bin/python
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG = signoff/meekap.toml
 # the venv of .ci/run holds pytest
 PYTHON ?= $(if $(wildcard build/venv/bin/python),$(abspath build/venv/bin/python),python3)
 
 LAYOUTS = $(CELLS:%=build/mag/%.mag)
-NETLISTS = $(CELLS:%=build/netlist/%.spice)
+NETLISTS = $(CELLS:%=build/netlist/%.spice) $(LEAVES:%=build/netlist/%.spice)
 GENERATED = build/generated/exb3_seq.v build/generated/exb3_frames.inc build/generated/exb3_sizes.tcl
 SWITCH_TABLE = build/generated/switch_table.tcl
 
-.PHONY: all layout netlist generated regenerate drc lvs pex resim views test test-exb ci clean
+.PHONY: all layout netlist generated regenerate drc lvs pex ring resim views test test-exb ci clean
 
 all: layout netlist generated
 
@@ -55,6 +61,14 @@ regenerate: $(SWITCH_TABLE)
 drc lvs pex: all
 	signoff run $(CONFIG) --only $@
 
+# extraction cannot see a missing ring segment, so the rings are checked on
+# the GDS that build.tcl writes
+ring: layout
+	@status=0; for ring in $(RINGS); do \
+		top=$${ring%%:*}; \
+		$(PYTHON_EXE) klayout/ring_check.py build/gds/$$top.gds $$ring || status=1; \
+	done; exit $$status
+
 resim: all
 	signoff run $(CONFIG) --only spec
 
@@ -66,6 +80,7 @@ test-exb:
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) ring
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending

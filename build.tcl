@@ -6,4 +6,17 @@ meekap::tgate tg -wn 20 -wp 40 -nf 4 -dir build/mag
 
 # the switch cells of exb3 at the sizes of tcl/meekap/exb3_sizes.tcl
 meekap::exb3_switches -dir build/mag
+
+# the flying capacitors in MIM and Cout in MOS, at the values of meekap::size
+meekap::exb3_capacitors -dir build/mag
+
+# an array with a ring of dummy units
+meekap::caparray cap_demo -unit cu50 -map {A B} -columns 2 -rows 1 -dummies 1 -dir build/mag
+
+# the ringed cells as GDS, for the ring-continuity check
+file mkdir build/gds
+foreach cell {sw_n sw_p tg tg_40_80} {
+    load $cell
+    gds write build/gds/$cell.gds
+}
 quit -noprompt

@@ -7,9 +7,10 @@ extended-binary method. The findings below were raised against its plan
 (meekap architecture) and name the test or run that covers each of them.
 
 So far the switch and transmission-gate cells with their ron and qgate
-benches, ``meekap::exb`` with the host sequencer and the frame sources, and
-``meekap::size`` with the switch table, the 1:1 bench and the chain model are
-built. Where the covering part does not exist yet, the tables say so.
+benches, ``meekap::exb`` with the host sequencer and the frame sources,
+``meekap::size`` with the switch table, the 1:1 bench and the chain model,
+and the capacitor arrays and rings with the caps bench and the
+ring-continuity check are built. Where the covering part does not exist yet, the tables say so.
 
 First review
 ------------
@@ -32,7 +33,10 @@ These findings come from Design review of the exb3 plan.
      - MIM goes to the flying capacitors only (69 cu50 units), each topped up
        by a thick-oxide MOS capacitor. Cout is made of hv nmos and hv pmos MOS
        capacitors under the array, and the arrays have no dummy units.
-     - Not built yet: drc on exb3 and the area row.
+     - signoff drc on exb3_cfly, whose 69 units (172,500 um2) pass MIM.gR, and
+       the caps bench rows (Capacitors). The MOS top-up is not built, for the
+       reason in the table below. Not built yet: drc on exb3 and the area
+       row.
    * - O1, L3
      - With non-overlap only inside each pair, host skew lets parts of the old
        and new codes conduct together, and plates leave the rails.
@@ -128,7 +132,10 @@ These findings come from Design review of the exb3 plan.
        Metal5 enclosure of MIM and the Metal5 spacing.
      - minor
      - Units of different capacitors are placed at a 51.8 um pitch.
-     - Not built yet: drc and lvs on the capacitor array.
+     - signoff drc, lvs and pex on exb3_cfly, an interleaved array whose
+       neighbours all belong to different capacitors, at 51.8 um across and
+       52.4 um up (the extra 0.6 um keeps Via4 0.81 um from the MIM, MIM.i).
+       tests/test_caparray.py traces each unit's straps to its own pins.
    * - B4
      - At code 1, 200 uA and ss_hot the efficiency comes to about 29%, under the
        40% stretch row.
@@ -376,3 +383,56 @@ Found while building meekap::size
        out at different widths, which needs two new cells.
      - The B switches of every capacitor parked through both code-4 steps
        form one group. One new cell, tg_40_80, serves all four.
+
+Found while building the capacitors
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Case
+     - Outcome
+   * - A MOS top-up of the flying capacitors from 86.4 pF (23 cu50 units) to
+       100 pF lowers the code-4 output resistance at ss_hot from 1128 to
+       1101 ohm (``meekap::size -cfly 86.25p`` against the default run), about
+       5 mV at 200 uA.
+     - Not built. C3 holds VIN/8 (0.41 V) and C2 VIN/4 (0.83 V), below or at
+       the threshold of the hv devices, where a mosn unit gives 2.7 and
+       8.5 pF of its 9.3 pF (benches/hand/mos_cv.sp, tt). For C1 an nmos
+       top-up needs its channel off VSS, and its channel-to-body depletion
+       capacitance is then 1.4 to 2.8 pF per 9.2 pF unit at 1.65 V of gate
+       drive (benches/hand/mos_depletion.sp), 16 to 30% of the capacitance
+       it adds, on a plate that swings by VIN/2 every code-4 step. At about
+       2.7 points of efficiency per percent of parasitic (Capacitors) that
+       costs far more than the 5 mV it gains. A pmos top-up puts its nwell
+       junction on the swinging plate, which neither the device model nor
+       Magic's extraction holds, so its loss could not be verified.
+   * - With 69 units in exb3_cfly, signoff's drc places every cell of the
+       library in one layout, and MIM.gR counts the MIM of all of them
+       together. An array with dummy units in the library took the total to
+       202,500 um2 and failed.
+     - The library holds exb3_cfly as its only MIM cell. cap_demo, the array
+       with a ring of dummy units, is built by build.tcl and checked by Magic's
+       DRC in tests/test_caparray.py but is not in the signoff library, and
+       neither is the unit cu50.
+   * - Plate lines that ran the whole height of a column put Metal4 under the
+       plates of other capacitors. The bottom-plate coupling of C1 to C2 and
+       C3 was 0.94 and 0.70 pF.
+     - A line now reaches only from its bus to its furthest unit, which gives
+       0.61 and 0.47 pF. The bottom-plate share of each capacitor is 2.0 to
+       2.4% after extraction, against the own 3% rows.
+   * - One pmos finger of 47 um leaves p+ diffusion more than 20 um from an
+       nwell tie, which the kit's rule LU.a refuses.
+     - mosp has two fingers with an nwell tap between them.
+   * - ``meekap::Interleave`` places units row by row and only looks at the
+       left and lower neighbours. With counts {1 8} it puts the lone unit at
+       an edge, and with {3 3 3} in 3 by 3 it leaves one pair of like
+       neighbours where a Latin square has none.
+     - Listed as expected failures in tests/test_caparray.py. The exb3 arrays
+       have no like neighbours, and each capacitor's mean position lies
+       within 0.05 of a row of the centre.
+   * - Counts and whole-number options written with a leading zero were read
+       as octal by Tcl (010 as 8).
+     - Whole numbers are read in decimal, with a test.
+

@@ -70,6 +70,18 @@ def cell_uses(path):
     return counts
 
 
+# uses counted through every level of the cells saved beside it
+def all_uses(path):
+    counts = {}
+    for cell, count in cell_uses(path).items():
+        counts[cell] = counts.get(cell, 0) + count
+        child = path.parent / f"{cell}.mag"
+        if child.exists():
+            for leaf, inner in all_uses(child).items():
+                counts[leaf] = counts.get(leaf, 0) + count * inner
+    return counts
+
+
 def cell_ports(path):
     ports = {}
     lines = path.read_text().splitlines()
@@ -272,26 +284,30 @@ def builds(tmp_path_factory):
     return run_cases(cases, base / "run"), folders
 
 
-def built_cell(builds, name):
+# a ringed switch is its bare array in NAME_core with the ring around it in NAME
+def built_cell(builds, name, command, rings):
     results, folders = builds
     status, message = outcome(results, name)
     assert status == "BUILT", f"refused: {message}"
     path = folders[name] / f"{name}.mag"
     assert Path(message) == path
-    assert written_cells(folders[name]) == [path.name]
+    expected = [path.name]
+    if command == "switch" and rings:
+        expected.append(f"{name}_core.mag")
+    assert written_cells(folders[name]) == sorted(expected)
     return path
 
 
 @pytest.mark.parametrize("command, arguments, fingers, rings, ports", BUILDS)
 def test_finger_count(builds, request, command, arguments, fingers, rings, ports):
-    uses = cell_uses(built_cell(builds, request.node.callspec.id))
+    uses = all_uses(built_cell(builds, request.node.callspec.id, command, rings))
     for leaf in ("hvn_finger", "hvp_finger"):
         assert uses.get(leaf, 0) == fingers.get(leaf, 0), leaf
 
 
 @pytest.mark.parametrize("command, arguments, fingers, rings, ports", BUILDS)
 def test_ring_pieces(builds, request, command, arguments, fingers, rings, ports):
-    uses = cell_uses(built_cell(builds, request.node.callspec.id))
+    uses = cell_uses(built_cell(builds, request.node.callspec.id, command, rings))
     for ring, (side, corner) in RING_PIECES.items():
         if ring in rings:
             assert uses.get(corner, 0) == 4, corner
@@ -302,7 +318,7 @@ def test_ring_pieces(builds, request, command, arguments, fingers, rings, ports)
 
 @pytest.mark.parametrize("command, arguments, fingers, rings, ports", BUILDS)
 def test_port_labels(builds, request, command, arguments, fingers, rings, ports):
-    found = cell_ports(built_cell(builds, request.node.callspec.id))
+    found = cell_ports(built_cell(builds, request.node.callspec.id, command, rings))
     assert set(found) == ports
     for port, layers in found.items():
         assert len(layers) == 1, port
@@ -310,7 +326,8 @@ def test_port_labels(builds, request, command, arguments, fingers, rings, ports)
 
 
 def test_nothing_written_in_project(builds, refusals):
-    names = {param.id for param in BUILDS} | {f"cell_{index}" for index in range(len(refusal_cases()))}
+    names = {param.id for param in BUILDS} | {f"{param.id}_core" for param in BUILDS}
+    names |= {f"cell_{index}" for index in range(len(refusal_cases()))}
     for folder in (ROOT, ROOT / "mag", ROOT / "tests", ROOT / "tests" / "cases"):
         assert not [path for path in folder.glob("*.mag") if path.stem in names]
 

@@ -6,6 +6,8 @@ namespace eval meekap {
 
 source [file join $meekap::here options.tcl]
 source [file join $meekap::here switch.tcl]
+source [file join $meekap::here ring.tcl]
+source [file join $meekap::here caparray.tcl]
 source [file join $meekap::here exact.tcl]
 source [file join $meekap::here exb.tcl]
 source [file join $meekap::here seq_verilog.tcl]

@@ -4,7 +4,8 @@ namespace eval meekap {}
 #
 # spec is a list of {option kind default}; kind is number (greater than
 # zero), count (integer of at least one), path, or a list of choices.  A
-# default of {} marks a required option.
+# default of {} marks a required option.  Kinds list and any are checked
+# by the command itself.
 proc meekap::ParseOptions {cmd spec arglist} {
     set known {}
     set values {}
@@ -51,25 +52,37 @@ proc meekap::CheckValue {cmd spec option value} {
             }
         }
         count {
-            if {![string is integer -strict $value]} {
+            set whole [meekap::Decimal $value]
+            if {$whole eq ""} {
                 error "$cmd: option $option needs a whole number, not \"$value\""
             }
-            if {$value < 1} {
+            if {$whole < 1} {
                 error "$cmd: option $option must be at least 1, not $value"
             }
-            set value [expr {int($value)}]
+            set value $whole
         }
         path {
             if {$value eq ""} {
                 error "$cmd: option $option needs a folder name"
             }
         }
+        list - any {}
         default {
             if {$value ni $kind} {
                 error "$cmd: option $option must be one of [join $kind {, }], not \"$value\""
             }
         }
     }
+    return $value
+}
+
+# a whole number in decimal, or "" for anything else; Tcl itself would read
+# 010 as octal 8 and 0x10 as 16
+proc meekap::Decimal {text} {
+    if {![regexp {^[+-]?[0-9]+$} $text]} {
+        return ""
+    }
+    scan $text %d value
     return $value
 }
 

@@ -43,9 +43,22 @@ proc meekap::switch {args} {
     set nf [dict get $opts -nf]
     set unit [dict get $meekap::fingers $type unit]
     set rows [meekap::CheckWidth $cmd -w [dict get $opts -w] $nf $unit]
+    set dir [dict get $opts -dir]
+    if {$ring eq "none"} {
+        return [meekap::DrawSwitch $name $type $rows $nf $dir]
+    }
 
+    # the bare array goes in its own cell and meekap::ring guards it
+    set core ${name}_core
+    meekap::CheckName $cmd $core
+    meekap::DrawSwitch $core $type $rows $nf $dir
+    return [meekap::ring $name -around $core -kind $ring -net B -dir $dir]
+}
+
+# a finger array with its source and drain buses and gate pad, no ring
+proc meekap::DrawSwitch {name type rows nf dir} {
     meekap::NewCell $name
-    set plan [meekap::PlanArray $type $rows $nf $ring 0 0]
+    set plan [meekap::PlanArray $type $rows $nf none 0 0]
     meekap::DrawArray $plan
 
     set outer [dict get $plan outer]
@@ -60,10 +73,7 @@ proc meekap::switch {args} {
     meekap::Pin D m3 [meekap::BusBox $dbus $y1 $y2]
     meekap::Pin G m2 $gpad
     meekap::Pin S m3 [meekap::BusBox $sbus $y1 $y2]
-    if {$ring ne "none"} {
-        meekap::Pin B m1 [dict get $plan ring_pin]
-    }
-    return [meekap::SaveCell $name [dict get $opts -dir]]
+    return [meekap::SaveCell $name $dir]
 }
 
 proc meekap::tgate {args} {
@@ -119,7 +129,6 @@ proc meekap::tgate {args} {
 # row origin at x0 y0
 proc meekap::PlanArray {type rows nf ring x0 y0} {
     variable fingers
-    variable rings
     variable ring_gap
     variable gate_bus
     set leaf [dict get $fingers $type]
@@ -187,17 +196,23 @@ proc meekap::PlanArray {type rows nf ring x0 y0} {
     if {$ring eq "none"} {
         dict set plan outer [list [expr {$cx1 - $ring_gap}] [expr {$cy1 - $ring_gap}] \
             [expr {$cx2 + $ring_gap}] [expr {$cy2 + $ring_gap}]]
-        dict set plan pieces {}
         return $plan
     }
+    return [dict merge $plan [meekap::PlanRing $ring $content $ring_gap]]
+}
 
-    set side [dict get $rings $ring side]
-    set corner [dict get $rings $ring corner]
+# a closed ring of the kind's side and corner pieces around the content
+# box, at least gap clear of it on every side
+proc meekap::PlanRing {kind content gap} {
+    variable rings
+    lassign $content cx1 cy1 cx2 cy2
+    set side [dict get $rings $kind side]
+    set corner [dict get $rings $kind corner]
     lassign [meekap::FixedBox $side] sx1 sy1 sx2 sy2
     set step [expr {$sx2 - $sx1}]
     set width [expr {$sy2 - $sy1}]
-    lassign [meekap::RingSpan [expr {$cx1 - $ring_gap}] [expr {$cx2 + $ring_gap}] $step] ix nx
-    lassign [meekap::RingSpan [expr {$cy1 - $ring_gap}] [expr {$cy2 + $ring_gap}] $step] iy ny
+    lassign [meekap::RingSpan [expr {$cx1 - $gap}] [expr {$cx2 + $gap}] $step] ix nx
+    lassign [meekap::RingSpan [expr {$cy1 - $gap}] [expr {$cy2 + $gap}] $step] iy ny
     set ix2 [expr {$ix + $nx * $step}]
     set iy2 [expr {$iy + $ny * $step}]
     set pieces {}
@@ -215,12 +230,9 @@ proc meekap::PlanArray {type rows nf ring x0 y0} {
             [expr {$ix - $width}] $iy2 $ix2 $iy2] {
         lappend pieces [list $corner 0 $x $y]
     }
-    dict set plan pieces $pieces
-    dict set plan inner [list $ix $iy $ix2 $iy2]
-    dict set plan outer [list [expr {$ix - $width}] [expr {$iy - $width}] \
-        [expr {$ix2 + $width}] [expr {$iy2 + $width}]]
-    dict set plan ring_pin [list $ix [expr {$iy - $width}] [expr {$ix + $step}] $iy]
-    return $plan
+    return [dict create ring $kind pieces $pieces inner [list $ix $iy $ix2 $iy2] \
+        outer [list [expr {$ix - $width}] [expr {$iy - $width}] [expr {$ix2 + $width}] [expr {$iy2 + $width}]] \
+        ring_pin [list $ix [expr {$iy - $width}] [expr {$ix + $step}] $iy]]
 }
 
 # the smallest whole number of ring steps that spans lo to hi, centred
@@ -236,8 +248,11 @@ proc meekap::RingSpan {lo hi step} {
 }
 
 proc meekap::DrawArray {plan} {
-    foreach tile [concat [dict get $plan tiles] [dict get $plan pieces]] {
+    foreach tile [dict get $plan tiles] {
         meekap::Place {*}$tile
+    }
+    if {[dict get $plan ring] ne "none"} {
+        meekap::DrawRing $plan
     }
     foreach via [dict get $plan vias] {
         meekap::Paint via1 {*}$via
@@ -245,6 +260,14 @@ proc meekap::DrawArray {plan} {
     meekap::Paint m1 {*}[dict get $plan gate_bus]
     foreach strap [dict get $plan gate_straps] {
         meekap::Paint m1 {*}$strap
+    }
+}
+
+# the ring pieces of a plan, with the well under the ring's inside for an
+# nwell ring
+proc meekap::DrawRing {plan} {
+    foreach piece [dict get $plan pieces] {
+        meekap::Place {*}$piece
     }
     if {[dict get $plan ring] eq "nwell"} {
         meekap::Paint nwell {*}[dict get $plan inner]
@@ -325,7 +348,8 @@ proc meekap::NewCell {name} {
     foreach cell $meekap::leaf_cells {
         meekap::FixedBox $cell
     }
-    if {[cellname list exists $name]} {
+    # the exists query answers with the cell's name or 0
+    if {[cellname list exists $name] ne "0"} {
         load $name
         select top cell
         erase *
@@ -339,11 +363,13 @@ proc meekap::NewCell {name} {
     }
 }
 
+# save with a path argument renames the cell in memory to that path, so
+# the folder is set as the cell's file path instead
 proc meekap::SaveCell {name dir} {
     file mkdir $dir
-    set path [file join $dir $name]
-    save $path
-    return $path.mag
+    cellname filepath $name $dir
+    save
+    return [file join $dir $name].mag
 }
 
 proc meekap::Grid {value} {
