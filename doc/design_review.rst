@@ -407,7 +407,7 @@ Found while building the capacitors
        2.7 points of efficiency per percent of parasitic (Capacitors) that
        costs far more than the 5 mV it gains. A pmos top-up puts its nwell
        junction on the swinging plate, which neither the device model nor
-       Magic's extraction holds, so its loss could not be verified.
+       Magic's extraction holds, so its loss was not measured.
    * - With 69 units in exb3_cfly, signoff's drc places every cell of the
        library in one layout, and MIM.gR counts the MIM of all of them
        together. An array with dummy units in the library took the total to
