@@ -2,12 +2,13 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-CELLS = sw_n sw_p tg tg_40_80 exb3_cfly exb3_cout cap_demo
-# the capacitor units are leaves in mag/, netlisted for signoff
-LEAVES = mosn mosp
+CELLS = sw_n sw_p tg tg_40_80 exb3_cfly exb3_cout cap_demo ls12to33 ls_control select_reg
+# the capacitor units and the control leaves are drawn in mag/, netlisted for signoff
+LEAVES = mosn mosp lshift inv_hv dffr_hv
 # ringed cells for the ring-continuity check, as TOP:GUARDED:KIND
 RINGS = sw_n:sw_n_core:psub sw_p:sw_p_core:nwell tg:hvn_finger:psub tg:hvp_finger:nwell \
-	tg_40_80:hvn_finger:psub tg_40_80:hvp_finger:nwell
+	tg_40_80:hvn_finger:psub tg_40_80:hvp_finger:nwell \
+	ls12to33:lshift:psub ls_control:lshift:psub select_reg:dffr_hv:psub
 PYTHON_EXE ?= /opt/eda/bin/python
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG = signoff/meekap.toml
@@ -32,10 +33,12 @@ $(LAYOUTS) &: build.tcl $(wildcard tcl/meekap/*.tcl) $(wildcard mag/*.mag)
 
 netlist: $(NETLISTS)
 
-# a parallel xschem start needs its own undo store
-build/netlist/%.spice: xschem/%.sch
+# a parallel xschem start needs its own undo store, and the project's own
+# symbols are found in xschem/
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
 	mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	xschem -n -s -q -x -r --rcfile $(XSCHEMRC) \
+		--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 		-o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1 || { cat build/netlist/$*.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is no .subckt $*"; cat $@; rm -f $@; exit 1; }

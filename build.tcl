@@ -13,9 +13,16 @@ meekap::exb3_capacitors -dir build/mag
 # an array with a ring of dummy units
 meekap::caparray cap_demo -unit cu50 -map {A B} -columns 2 -rows 1 -dummies 1 -dir build/mag
 
+# level shifters from the 1.2 V host: one channel, and the nine of the
+# control strip (STEP, the seven selects and SOFT), and the register of the
+# selects and SOFT
+meekap::lshift ls12to33 -dir build/mag
+meekap::lshift ls_control -bits 9 -dir build/mag
+meekap::register_row select_reg -bits 8 -dir build/mag
+
 # the ringed cells as GDS, for the ring-continuity check
 file mkdir build/gds
-foreach cell {sw_n sw_p tg tg_40_80} {
+foreach cell {sw_n sw_p tg tg_40_80 ls12to33 ls_control select_reg} {
     load $cell
     gds write build/gds/$cell.gds
 }

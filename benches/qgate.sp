@@ -62,31 +62,35 @@ let qg_sw_p = -charge_sw_p*1e12
 print qg_sw_n qg_sw_p
 
 * the gate pair of the transmission gate, at its worst signal level
-let qg_tg = 0
-let qg_tg_at = 0
+let pick_values = vector(5)
+let pick_places = vector(5)
 foreach k 0 1 2 3 4
   meas tran charge_n integ i(vgn$k) from=10n to=20n
   meas tran charge_p integ i(vgp$k) from=60n to=70n
   let charge = -(charge_n+charge_p)*1e12
   print charge
-  if charge > qg_tg
-    let qg_tg = charge
-    let qg_tg_at = v(sig$k)[0]
-  end
+  let pick_values[$k] = charge
+  let pick_places[$k] = v(sig$k)[0]
 end
+let pick_sign = -1
+.include pick.sp
+let qg_tg = pick_value
+let qg_tg_at = pick_place
 print qg_tg qg_tg_at
 
-let qg_tg_40_80 = 0
-let qg_tg_40_80_at = 0
+let pick_values = vector(5)
+let pick_places = vector(5)
 foreach k 0 1 2 3 4
   meas tran charge_n integ i(vwn$k) from=10n to=20n
   meas tran charge_p integ i(vwp$k) from=60n to=70n
   let charge = -(charge_n+charge_p)*1e12
   print charge
-  if charge > qg_tg_40_80
-    let qg_tg_40_80 = charge
-    let qg_tg_40_80_at = v(sig$k)[0]
-  end
+  let pick_values[$k] = charge
+  let pick_places[$k] = v(sig$k)[0]
 end
+let pick_sign = -1
+.include pick.sp
+let qg_tg_40_80 = pick_value
+let qg_tg_40_80_at = pick_place
 print qg_tg_40_80 qg_tg_40_80_at
 .endc

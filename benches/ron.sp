@@ -36,17 +36,12 @@ dc vfrac 0 1 2.5m
 * the least conductance is the worst point, and a current of the wrong sign
 * gives a negative one, so it is picked and fails the row
 foreach dut sw_n sw_p tg tg_40_80
-  let conductance = -i(vhigh_{$dut})/(v(high_{$dut})-v(low_{$dut}))
-  let worst = 0
-  let k = 1
-  while k < length(conductance)
-    if conductance[k] < conductance[worst]
-      let worst = k
-    end
-    let k = k + 1
-  end
-  let ron_{$dut} = 1/conductance[worst]
-  let ron_{$dut}_at = v(node_{$dut})[worst]
+  let pick_values = -i(vhigh_{$dut})/(v(high_{$dut})-v(low_{$dut}))
+  let pick_places = v(node_{$dut})
+  let pick_sign = 1
+  .include pick.sp
+  let ron_{$dut} = 1/pick_value
+  let ron_{$dut}_at = pick_place
   print ron_{$dut} ron_{$dut}_at
 end
 .endc

@@ -9,8 +9,9 @@ extended-binary method. The findings below were raised against its plan
 So far the switch and transmission-gate cells with their ron and qgate
 benches, ``meekap::exb`` with the host sequencer and the frame sources,
 ``meekap::size`` with the switch table, the 1:1 bench and the chain model,
-and the capacitor arrays and rings with the caps bench and the
-ring-continuity check are built. Where the covering part does not exist yet, the tables say so.
+the capacitor arrays and rings with the caps bench and the
+ring-continuity check, and the level shifters and select register with their
+setup and hold benches are built. Where the covering part does not exist yet, the tables say so.
 
 First review
 ------------
@@ -217,7 +218,16 @@ names sections of meekap architecture.
        rising edge of STEP, from level-shifter and register delays over all
        corners and mismatch. The dead-time bench drives the selects at both
        limits and checks the registered code.
-     - Not built yet, listed in signoff/pending under ``meekap:spec:dead_time``, ``cell:lshift``.
+     - benches/setup_hold.sp finds the least setup and hold of a rising and
+       a falling select against STEP, both through their level shifters, at
+       every corner and 30 samples. The worst are 2.03 ns of setup and
+       0.02 ns of hold, and the datasheet gives 3 ns and 1 ns (Control path),
+       which the rows select_setup_* and select_hold_* hold. The own rows
+       select_setup_hold_at_setup and select_setup_hold_at_hold drive all
+       nine inputs through ls_control into select_reg exactly at those limits
+       and require the right code at every corner and sample. Not built yet:
+       the dead-time bench at both limits, listed under
+       ``meekap:spec:dead_time``.
 
 Case 3 is right. The plan's Sign-off section takes one frame of settling to be
 enough, which is true only when the calculated start is exact. The start comes
@@ -280,7 +290,9 @@ Third review
 ------------
 
 These findings come from the third round of Design review of the exb3 plan,
-on the control-path changes. None of the parts concerned exists yet.
+on the control-path changes. The level shifters and the select register
+exist. None of the other parts concerned does, so each row names the bench
+or run that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -297,33 +309,43 @@ on the control-path changes. None of the parts concerned exists yet.
      - critical
      - Soft mode limits the charge per step, and the restart ratio follows
        VOUT.
-     - Not built yet: own:step_pause.
+     - Not built yet: the STEP pause benches of own:step_pause (1, 4 and
+       10 us at ratio 7, 20 and 200 uA, nodes within 0.3 V of the rails),
+       on the converter with its soft mode.
    * - R2
      - The hold can end on codes that the host sent before it knew of the
        hold.
      - major
      - The sequencer presents the restart code whenever it samples READY low,
        and the hold outlasts its READY latency by one edge.
-     - Not built yet: own:power_up, own:step_pause. exb3_seq has no READY
-       input yet.
+     - Not built yet: the power-up and pause benches of own:power_up and
+       own:step_pause on the control strip, which check the registered code
+       at the end of the hold, and the Icarus testbench of exb3_seq with a
+       hold in the middle of a frame. exb3_seq has no READY input yet. The
+       register that must load the restart code is select_reg, and its
+       clear CLR is the input that the power-on reset will drive.
    * - R3
      - A single inverter on VDDL drives READY high while VIN is missing.
      - major
      - READY comes through a non-inverting buffer from an active-high run node
        that is pulled low by default.
-     - Not built yet: own:power_up.
+     - Not built yet: the power-up bench of own:power_up with VDDL up and
+       VIN at 0, which must read READY low.
    * - R4
      - Cold start and a one-ratio step at 200 uA take plates beyond the 0.3 V
        node range.
      - major
      - Soft mode covers start-up and every ratio change.
-     - Not built yet: own:node_range_ratio_change, startup bench.
+     - Not built yet: the ratio-change bench of own:node_range_ratio_change
+       at 20 and 200 uA and the startup bench, on the converter.
    * - R5
      - CI overruns 60 minutes at the plan's own simulation rate.
      - major
      - Step budgets for every own row, shared runs, own rows at their worst
        corner only in CI.
-     - Not built yet: CI timing of the converter benches.
+     - The time of every bench is measured as it lands. Control path gives
+       those of the level-shifter and setup and hold benches. Not built yet:
+       the converter benches and their step budgets.
 
 Found while building meekap::exb
 --------------------------------

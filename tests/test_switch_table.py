@@ -152,9 +152,12 @@ def table(tmp_path_factory):
 def qgate_run(tmp_path_factory):
     corner = tt_corner()
     folder = tmp_path_factory.mktemp("qgate")
-    # qgate.sp also measures the cells of the size table, so every netlist goes in
-    netlists = "".join(f".include {path}\n" for path in sorted((ROOT / "build" / "netlist").glob("*.spice")))
+    # qgate.sp also measures the cells of the size table, so the netlist of
+    # every cell that it places goes in
     body = (ROOT / "benches" / "qgate.sp").read_text().split("\n", 1)[1]
+    placed = sorted(set(re.findall(r"^x\S+ .* (\w+)$", body, re.M)))
+    netlists = "".join(f".include {ROOT / 'build' / 'netlist' / cell}.spice\n" for cell in placed)
+    shutil.copy(ROOT / "benches" / "pick.sp", folder)
     deck = folder / "qgate.sp"
     deck.write_text(
         "gate charge of the schematic netlists\n"

@@ -1,0 +1,25 @@
+picker with equal values
+v1 a 0 1
+r1 a 0 1k
+
+.control
+* ngspice -b fails a deck without a circuit and an analysis
+op
+
+compose pick_values values 2 2 2
+compose pick_places values 1 2 3
+let pick_sign = 1
+.include ../../benches/pick.sp
+let least = pick_value
+let least_at = pick_place
+print least least_at
+
+compose pick_values values 2 2 2
+compose pick_places values 1 2 3
+let pick_sign = -1
+.include ../../benches/pick.sp
+let greatest = pick_value
+let greatest_at = pick_place
+print greatest greatest_at
+.endc
+.end

@@ -1,0 +1,151 @@
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+import tools
+from tools import number
+
+ROOT = Path(__file__).resolve().parent.parent
+SEARCH = ROOT / "benches" / "setup_hold.sp"
+CHECK = ROOT / "benches" / "select_check.sp"
+CELLS = ROOT / "tests" / "cases" / "setup_hold_cells.sp"
+DOC = ROOT / "doc" / "control.rst"
+TIMEOUT = 120
+FIGURES = ["setup_rise_ns", "setup_fall_ns", "hold_rise_ns", "hold_fall_ns"]
+
+# the stand-in flip-flop finds the crossing of its inputs only at analog
+# time points, which the search takes at most 0.2 ns apart
+TOLERANCE = 0.25
+
+
+def search(tmp_path, data_delay, clock_delay, cells=None):
+    cells = CELLS.read_text() if cells is None else cells
+    cells = re.sub(r"\.param data_delay = \S+", f".param data_delay = {data_delay}n", cells)
+    cells = re.sub(r"\.param clock_delay = \S+", f".param clock_delay = {clock_delay}n", cells)
+    body = SEARCH.read_text().split("\n", 1)[1]
+    deck = tmp_path / "search.sp"
+    deck.write_text("setup and hold search on stand-in cells\n.param vdd=3.3 vddl=1.2\n" + cells + body)
+    run = tools.run(["ngspice", "-b", str(deck)], TIMEOUT, cwd=tmp_path,
+                    env=dict(os.environ, OMP_NUM_THREADS="1"))
+    found = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"^(\w+_ns) = (\S+)$", line.strip())
+        if match:
+            found[match[1]] = number(match[2])
+    return run, found
+
+
+def test_search_finds_the_offset_of_the_data_path(tmp_path):
+    run, found = search(tmp_path, 2.0, 0.5)
+    assert run.returncode == 0, run.stdout[-2000:]
+    assert set(found) == set(FIGURES), run.stdout[-2000:]
+    for name in FIGURES:
+        wanted = 1.5 if name.startswith("setup") else -1.5
+        assert abs(found[name] - wanted) <= TOLERANCE, (name, found[name])
+
+
+def test_search_sees_the_clock_path_too(tmp_path):
+    _, found = search(tmp_path, 0.5, 2.0)
+    assert set(found) == set(FIGURES)
+    for name in FIGURES:
+        wanted = -1.5 if name.startswith("setup") else 1.5
+        assert abs(found[name] - wanted) <= TOLERANCE, (name, found[name])
+
+
+# the search brackets the instant between leads of -5 and 5 ns, and reads
+# the hold time as the negative of the setup time
+@pytest.mark.parametrize("offset, in_reach", [(4.6, True), (5.4, False), (-4.6, True), (-5.4, False)])
+def test_search_bounds(tmp_path, offset, in_reach):
+    data, clock = (offset + 0.5, 0.5) if offset > 0 else (0.5, 0.5 - offset)
+    run, found = search(tmp_path, data, clock)
+    if in_reach:
+        assert set(found) == set(FIGURES), run.stdout[-2000:]
+        assert abs(found["setup_rise_ns"] - offset) <= TOLERANCE
+    else:
+        assert not found, found
+        assert run.stdout.count("is not taken") == 2
+
+
+def test_search_fails_without_the_flip_flop(tmp_path):
+    cells = CELLS.read_text()
+    cells = cells[:cells.index(".subckt dffr_hv")]
+    run, found = search(tmp_path, 2.0, 0.5, cells)
+    assert not found
+    assert re.search(r"error|unknown subckt|could not find", run.stdout + run.stderr, re.I)
+
+
+def test_search_fails_on_a_garbled_cell(tmp_path):
+    cells = CELLS.read_text().replace("t_delay near vss far vss z0=50", "t_delay near vss far vss z0=fifty")
+    run, found = search(tmp_path, 2.0, 0.5, cells)
+    assert not found
+
+
+def datasheet():
+    text = DOC.read_text()
+    values = {}
+    for name in ("setup", "hold"):
+        match = re.search(rf"^\s+\* - Select {name} time against STEP\n\s+- ([\d.]+) ns$", text, re.M)
+        assert match, f"doc/control.rst has no row for the {name} time"
+        values[name] = float(match[1])
+    return values
+
+
+def test_check_bench_drives_the_datasheet_limits():
+    text = CHECK.read_text()
+    values = datasheet()
+    assert re.search(rf"^\.param tsu = {values['setup']:g}n$", text, re.M)
+    assert re.search(rf"^\.param th = {values['hold']:g}n$", text, re.M)
+
+
+def test_rows_bound_the_search_by_the_datasheet():
+    config = (ROOT / "signoff" / "meekap.toml").read_text()
+    values = datasheet()
+    for name in FIGURES:
+        row = re.search(rf'figure = "setup_hold\.{name}"\nmax = ([\d.]+)', config)
+        assert row, f"no row bounds {name}"
+        assert float(row[1]) == values[name.split("_")[0]]
+
+
+def check(tmp_path, data_delay, clock_delay, tsu, th):
+    cells = CELLS.read_text()
+    cells = re.sub(r"\.param data_delay = \S+", f".param data_delay = {data_delay}n", cells)
+    cells = re.sub(r"\.param clock_delay = \S+", f".param clock_delay = {clock_delay}n", cells)
+    (tmp_path / "setup_hold_cells.sp").write_text(cells)
+    (tmp_path / "select_check_cells.sp").write_text((ROOT / "tests" / "cases" / "select_check_cells.sp").read_text())
+    body = CHECK.read_text().split("\n", 1)[1]
+    body = re.sub(r"^\.param tsu = \S+$", f".param tsu = {tsu}n", body, flags=re.M)
+    body = re.sub(r"^\.param th = \S+$", f".param th = {th}n", body, flags=re.M)
+    deck = tmp_path / "check.sp"
+    deck.write_text("select check on stand-in cells\n.param vdd=3.3 vddl=1.2\n.include select_check_cells.sp\n" + body)
+    run = tools.run(["ngspice", "-b", str(deck)], TIMEOUT, cwd=tmp_path, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    found = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"^(select_\w+_ok) = (\S+)$", line.strip())
+        if match:
+            found[match[1]] = number(match[2])
+    return run, found
+
+
+# the stand-in's setup is data_delay - clock_delay and its hold the negative
+@pytest.mark.parametrize("data, clock, tsu, th, setup_ok, hold_ok", [
+    (2.0, 0.5, 3, 1, 1, 1),
+    (2.0, 0.5, 1.2, 1, 0, 1),
+    (0.5, 2.0, 3, 2, 1, 1),
+    (0.5, 2.0, 3, 1.2, 1, 0),
+])
+def test_check_sees_a_limit_just_past(tmp_path, data, clock, tsu, th, setup_ok, hold_ok):
+    run, found = check(tmp_path, data, clock, tsu, th)
+    assert found == {"select_setup_ok": setup_ok, "select_hold_ok": hold_ok}, run.stdout[-3000:]
+
+
+def test_check_fails_without_the_register(tmp_path):
+    (tmp_path / "setup_hold_cells.sp").write_text(CELLS.read_text())
+    text = (ROOT / "tests" / "cases" / "select_check_cells.sp").read_text()
+    (tmp_path / "select_check_cells.sp").write_text(text[:text.index(".subckt select_reg")])
+    body = CHECK.read_text().split("\n", 1)[1]
+    deck = tmp_path / "check.sp"
+    deck.write_text("select check without a register\n.param vdd=3.3 vddl=1.2\n.include select_check_cells.sp\n" + body)
+    run = tools.run(["ngspice", "-b", str(deck)], TIMEOUT, cwd=tmp_path, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert "select_setup_ok =" not in run.stdout and "select_hold_ok =" not in run.stdout

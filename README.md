@@ -2,7 +2,7 @@
 
 meekap is a Tcl package for Magic 8.3 that draws 3.3 V power cells on IHP SG13G2 and builds exb3 from them, a three-capacitor extended-binary step-down switched-capacitor converter that gives k/8 of a 3.3 V input. Every cell is tiled from hand-drawn leaf cells in mag/, each command saves one finished cell, and every cell has an xschem schematic, testbenches and a sign-off configuration.
 
-The switch and transmission-gate cells, `meekap::exb` (codes, voltages, charge weights and frames of each ratio), the host sequencer views/exb3_seq.v, the frame sources benches/exb3_frames.inc, `meekap::size` (step clock and switch widths of exb3, with the switch table it reads), the capacitor arrays of exb3 and the guard rings with their continuity check are built so far. The rest of the converter is listed in signoff/pending with the reason for each open row.
+The switch and transmission-gate cells, `meekap::exb` (codes, voltages, charge weights and frames of each ratio), the host sequencer views/exb3_seq.v, the frame sources benches/exb3_frames.inc, `meekap::size` (step clock and switch widths of exb3, with the switch table it reads), the capacitor arrays of exb3, the guard rings with their continuity check, and the level shifters and select register of the control path with the pins' setup and hold times are built so far. The rest of the converter is listed in signoff/pending with the reason for each open row.
 
 ## Requirements
 
@@ -57,6 +57,8 @@ and inside Magic:
 | meekap::switch NAME | -type n or p, -w total width in um, -nf fingers per row, -ring psub, nwell or none (default by type), -dir folder | D, G, S, and B with a ring |
 | meekap::tgate NAME | -wn, -wp total widths in um, -nf fingers per row, -dir folder | A, B, GN, GP, VSS, VIN |
 | meekap::ring NAME | -around CELL, -kind psub or nwell, -net ring net (VSS or VIN by default), -dir folder | the ports of CELL and the ring net |
+| meekap::lshift NAME | -bits channels (default 1), -dir folder | IN, OUT, OUTB (indexed as IN[0] and so on for more than one channel), VDDL, VIN, VSS |
+| meekap::register_row NAME | -bits flip-flops (default 8), -dir folder | D[i], Q[i], CLK, CLR (active high), VIN, VSS |
 | meekap::caparray NAME | -unit cu50, mosn or mosp (or one per capacitor), -map capacitor names, -counts units of each, -columns, -rows, -dummies rings of dummy units, -dir folder | AT, AB, BT, BB, ... (top and bottom plate of each capacitor), DUMT, DUMB |
 
 A ringed switch is saved as NAME with its finger array in NAME_core, ringed by `meekap::ring`. A width must be a whole number of rows of -nf fingers of 5 um. Any other width, a count below one, an unknown type, ring or option, or a missing value is refused with a Tcl error that names the nearest legal widths, and nothing is written.
@@ -66,6 +68,8 @@ A ringed switch is saved as NAME with its finger array in NAME_core, ringed by `
 `meekap::size` chooses the step clock and the width of every switch of exb3 and prints the equivalent resistance of every ratio at every corner, the expected ratio error, efficiency and ripple. `meekap::exb3_switches -dir build/mag` builds the switch cells of its size table. doc/size.rst describes the sizing, the 1:1 bench and the chain model that check it.
 
 `meekap::exb3_capacitors -dir build/mag` builds exb3_cfly (the three flying capacitors, 23 MIM units each) and exb3_cout (17 mosn and 17 mosp units). doc/capacitors.rst describes the units, the arrays, their capacitance and the rings.
+
+build.tcl also builds ls12to33 (one level-shifter channel), ls_control (the nine channels of STEP, the seven selects and SOFT) and select_reg (the eight flip-flops of the selects and SOFT). doc/control.rst describes the leaf cells, their benches and the setup and hold times of the selects against STEP (3 ns and 1 ns).
 
 ## Sign-off
 
