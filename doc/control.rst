@@ -300,7 +300,7 @@ Simulation time
 Every row above runs at three corners with 30 samples, 90 runs a bench. One
 run on one core takes about 2.3 s for benches/lshift.sp, 19 s for
 benches/setup_hold.sp (26 transients of 36 ns) and 16 s for
-benches/select_check.sp (one transient of 78 ns over 205 devices). On a clean
+benches/select_check.sp (one transient of 78 ns over 325 devices). On a clean
 clone whose .ci/run was held to two cores with taskset, the whole spec group
 of signoff took 1454 s, almost all of it in these three benches, and .ci/run
 took 28 min 43 s.
