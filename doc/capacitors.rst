@@ -268,4 +268,5 @@ NWell outside pSD for nwell) and the Metal1 separately, without sizing, and
 requires exactly one merged polygon of each that encloses every instance of
 GUARDED in a hole. It prints one line for each ring and a last line
 ``ring check: PASS`` or ``ring check: FAIL``. ``make ring`` runs it on the
-rings of the switch cells, and ``make test`` runs ``make ring``.
+rings of the switch cells and of the control-path rows (ls12to33, ls_control
+and select_reg), and ``make test`` runs ``make ring``.

@@ -436,7 +436,7 @@ Found while building the capacitors
        202,500 um2 and failed.
      - The library holds exb3_cfly as its only MIM cell. cap_demo, the array
        with a ring of dummy units, is built by build.tcl and checked by Magic's
-       DRC in tests/test_caparray.py but is not in the signoff library, and
+       DRC in tests/test_capacitor_set.py but is not in the signoff library, and
        neither is the unit cu50.
    * - Plate lines that ran the whole height of a column put Metal4 under the
        plates of other capacitors. The bottom-plate coupling of C1 to C2 and
