@@ -19,11 +19,17 @@ xload_outb outb outb_load vload vss inv_hv
 cwire_out out 0 3f
 cwire_outb outb 0 3f
 
+* the default charge tolerance of 10 fC is about the whole charge of a small
+* node of the extracted leaves, so a step could cross a latch edge unchecked
+* and a Newton iterate reach a bias where the PSP model returns NaN
+.option chgtol=1e-16 klu
+
+* the control section reads the high level of IN from the plot const
+.csparam high = {vddl}
+
 .control
 set num_threads=1
-* steps of more than 10 ps leave integration noise as large as the static
-* currents, which then read negative
-tran 10p 100n
+tran 10p 100n 0 2n
 
 let half_vddl = v(vddl)[0]/2
 let half_vin = v(vin)[0]/2
@@ -41,15 +47,16 @@ let t_outb_fall_ns = (outb_fall-in_rise)*1e9
 let t_outb_rise_ns = (outb_rise-in_fall)*1e9
 print t_rise_ns t_fall_ns t_outb_rise_ns t_outb_fall_ns
 
-* static currents over 8 ns from 30 ns after each input edge
-meas tran vin_high avg i(vin) from=51n to=59n
-meas tran vin_low avg i(vin) from=91n to=99n
-meas tran vddl_high avg i(vddl) from=51n to=59n
-meas tran vddl_low avg i(vddl) from=91n to=99n
-let i_vin_high_na = -vin_high*1e9
-let i_vin_low_na = -vin_low*1e9
-let i_vddl_high_na = -vddl_high*1e9
-let i_vddl_low_na = -vddl_low*1e9
-print i_vin_low_na i_vin_high_na i_vddl_low_na i_vddl_high_na
+* static currents at the operating point with IN held low and held high;
+* each op makes a plot of its own, so each prints its figures
+op
+let i_vin_low_na = -i(vin)*1e9
+let i_vddl_low_na = -i(vddl)*1e9
+print i_vin_low_na i_vddl_low_na
+alter @vinput[pwl] = [ 0 $&high 1 $&high ]
+op
+let i_vin_high_na = -i(vin)*1e9
+let i_vddl_high_na = -i(vddl)*1e9
+print i_vin_high_na i_vddl_high_na
 .endc
 .end

@@ -3,7 +3,11 @@ registered code with the selects at the setup limit and at the hold limit of the
 vin vin 0 {vdd}
 vddl vddl 0 {vddl}
 vss vss 0 0
-.option method=gear
+
+* the default charge tolerance of 10 fC is about the whole charge of a small
+* node of the extracted leaves, so a step could cross a latch edge unchecked
+* and a Newton iterate reach a bias where the PSP model returns NaN
+.option chgtol=1e-16 klu
 
 * the datasheet's setup and hold times of the selects against STEP, both
 * taken between the starts of 0.5 ns edges at the pins
@@ -34,27 +38,58 @@ xreg out8 out7 out6 out5 out4 out3 out2 out1 out0 clr
 + q7 q6 q5 q4 q3 q2 q1 q0 vin vss select_reg
 
 * the register must hold B after the edges at 18 and 30 ns and A after
-* those at 54 and 66 ns
+* those at 54 and 66 ns. A measure that fails leaves its vector as it was,
+* so each is set to -10 V first, and a level not read fails both checks
 .control
 set num_threads=1
-
-* with trapezoidal integration or a longer largest step, a few samples in a
-* hundred stopped on a too small timestep while the latches flipped
-tran 20p 78n 0 0.1n
+tran 20p 78n 0 2n
 let select_setup_ok = 1
 let select_hold_ok = 1
+let high = v(vin)[0]/2
 foreach i 0 1 2 3 4 5 6 7
+  let q_setup_b = -10
+  let q_hold_b = -10
+  let q_hold_a = -10
+  let q_setup_a = -10
   meas tran q_setup_b find v(q$i) at=28n
   meas tran q_hold_b find v(q$i) at=40n
   meas tran q_hold_a find v(q$i) at=64n
   meas tran q_setup_a find v(q$i) at=76n
+  let read = (q_setup_b gt -1) * (q_hold_b gt -1) * (q_hold_a gt -1) * (q_setup_a gt -1)
   let a = $i - 2*floor($i/2)
-  let high = v(vin)[0]/2
   let setup_right = ((q_setup_b gt high) eq (1 - a)) * ((q_setup_a gt high) eq a)
   let hold_right = ((q_hold_b gt high) eq (1 - a)) * ((q_hold_a gt high) eq a)
-  let select_setup_ok = select_setup_ok * setup_right
-  let select_hold_ok = select_hold_ok * hold_right
+  let select_setup_ok = select_setup_ok * read * setup_right
+  let select_hold_ok = select_hold_ok * read * hold_right
 end
 print select_setup_ok select_hold_ok
+
+* every bit changes at the edges at 18 and 42 ns. The slowest of them, from
+* STEP at the pin to Q at half of VIN, is printed to compare integration
+* settings, and only when all sixteen were read
+let half_vddl = v(vddl)[0]/2
+let step_b = -10
+let step_a = -10
+meas tran step_b when v(in0)=$&half_vddl rise=2
+meas tran step_a when v(in0)=$&half_vddl rise=4
+let slowest = 0
+let crossings = (step_b gt 0) + (step_a gt 0)
+foreach i 0 1 2 3 4 5 6 7
+  let q_b = -10
+  let q_a = -10
+  meas tran q_b when v(q$i)=$&high cross=1 td=$&step_b
+  meas tran q_a when v(q$i)=$&high cross=1 td=$&step_a
+  let crossings = crossings + (q_b gt 0) + (q_a gt 0)
+  if q_b - step_b > slowest
+    let slowest = q_b - step_b
+  end
+  if q_a - step_a > slowest
+    let slowest = q_a - step_a
+  end
+end
+if crossings = 18
+  let clock_to_q_ns = slowest*1e9
+  print clock_to_q_ns
+end
 .endc
 .end

@@ -4,20 +4,24 @@ vin vin 0 {vdd}
 vddl vddl 0 {vddl}
 vss vss 0 0
 
-* with trapezoidal integration or a longer largest step, a few samples in a
-* hundred stopped on a too small timestep while a latch flipped
-.option method=gear
+* the default charge tolerance of 10 fC is about the whole charge of a small
+* node of the extracted leaves, so a step could cross a latch edge unchecked
+* and a Newton iterate reach a bias where the PSP model returns NaN
+.option chgtol=1e-16 klu
 
 * the first STEP edge at 10 ns loads the old value and the second at 25 ns
-* is the edge under test; the select moves from old to new at 25 ns - lead,
-* so a negative lead moves it after the edge
-.param lead = 5n
-.param old = 0
+* is the edge under test; the control section moves the select from old to
+* new at 25 ns - lead, so a negative lead moves it after the edge
 .param tedge = 0.5n
 * STEP stays high after the edge under test, so no latch flips after it
 vstep step_in 0 pwl(0 0 10n 0 {10n+tedge} {vddl} 17.5n {vddl} {17.5n+tedge} 0 25n 0 {25n+tedge} {vddl})
-vsel sel_in 0 pwl(0 {old*vddl} {25n-lead} {old*vddl} {25n-lead+tedge} {(1-old)*vddl})
+vsel sel_in 0 pwl(0 0 20n 0 {20n+tedge} {vddl})
 vclr clr 0 0
+
+* the control section reads the select's high level and edge from the plot
+* const
+.csparam high = {vddl}
+.csparam tedge = {tedge}
 
 xls_step step_in step step_b vddl vin vss lshift
 xls_sel sel_in sel sel_b vddl vin vss lshift
@@ -35,9 +39,11 @@ save q vin
 * new value at hi and the second keep the old one at lo, and then eleven
 * halvings take the span of 10 ns to 5 ps.  The edges of the select stay
 * between 20 and 30 ns, after the first edge has loaded the old value, and
-* STEP has no edge after 25 ns
+* STEP has no edge after 25 ns.  The select source is altered in place, which
+* spares a rebuild of the circuit for each trial
 foreach old 0 1
-  alterparam old = $old
+  let from = $old*high
+  let to = (1 - $old)*high
   set lo = -5e-9
   set hi = 5e-9
   set ok = 1
@@ -50,9 +56,10 @@ foreach old 0 1
       let t = $lo
     end
     set tnow = "$&t"
-    alterparam lead = $&t
-    reset
-    tran 20p 36n 0 0.1n
+    let start = 25e-9 - t
+    let stop = start + tedge
+    alter @vsel[pwl] = [ 0 $&from $&start $&from $&stop $&to ]
+    tran 20p 36n 0 2n
 
     let qend = v(q)[length(v(q)) - 1]/v(vin)[length(v(vin)) - 1]
     let took_new = qend gt 0.5
@@ -76,7 +83,6 @@ foreach old 0 1
         set lo = $tnow
       end
     end
-    destroy all
   end
   if $ok = 1
     let found_ns = $hi*1e9

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 import tools
-from tools import number
+from tools import fine_steps, printed, with_delays
 
 ROOT = Path(__file__).resolve().parent.parent
 SEARCH = ROOT / "benches" / "setup_hold.sp"
@@ -16,25 +16,19 @@ TIMEOUT = 120
 FIGURES = ["setup_rise_ns", "setup_fall_ns", "hold_rise_ns", "hold_fall_ns"]
 
 # the stand-in flip-flop finds the crossing of its inputs only at analog
-# time points, which the search takes at most 0.2 ns apart
+# time points, so the decks run here with a largest step of 0.1 ns in place
+# of their own, and a time is found within 0.25 ns
 TOLERANCE = 0.25
 
 
 def search(tmp_path, data_delay, clock_delay, cells=None):
-    cells = CELLS.read_text() if cells is None else cells
-    cells = re.sub(r"\.param data_delay = \S+", f".param data_delay = {data_delay}n", cells)
-    cells = re.sub(r"\.param clock_delay = \S+", f".param clock_delay = {clock_delay}n", cells)
-    body = SEARCH.read_text().split("\n", 1)[1]
+    cells = with_delays(CELLS.read_text() if cells is None else cells, data_delay, clock_delay)
+    body = fine_steps(SEARCH.read_text().split("\n", 1)[1])
     deck = tmp_path / "search.sp"
     deck.write_text("setup and hold search on stand-in cells\n.param vdd=3.3 vddl=1.2\n" + cells + body)
     run = tools.run(["ngspice", "-b", str(deck)], TIMEOUT, cwd=tmp_path,
                     env=dict(os.environ, OMP_NUM_THREADS="1"))
-    found = {}
-    for line in run.stdout.splitlines():
-        match = re.match(r"^(\w+_ns) = (\S+)$", line.strip())
-        if match:
-            found[match[1]] = number(match[2])
-    return run, found
+    return run, printed(run.stdout, r"\w+_ns")
 
 
 def test_search_finds_the_offset_of_the_data_path(tmp_path):
@@ -77,7 +71,8 @@ def test_search_fails_without_the_flip_flop(tmp_path):
 
 
 def test_search_fails_on_a_garbled_cell(tmp_path):
-    cells = CELLS.read_text().replace("t_delay near vss far vss z0=50", "t_delay near vss far vss z0=fifty")
+    cells = CELLS.read_text().replace("rise_delay={data_delay}", "rise_delay=fifty")
+    assert "fifty" in cells
     run, found = search(tmp_path, 2.0, 0.5, cells)
     assert not found
 
@@ -108,24 +103,20 @@ def test_rows_bound_the_search_by_the_datasheet():
         assert float(row[1]) == values[name.split("_")[0]]
 
 
-def check(tmp_path, data_delay, clock_delay, tsu, th):
-    cells = CELLS.read_text()
-    cells = re.sub(r"\.param data_delay = \S+", f".param data_delay = {data_delay}n", cells)
-    cells = re.sub(r"\.param clock_delay = \S+", f".param clock_delay = {clock_delay}n", cells)
-    (tmp_path / "setup_hold_cells.sp").write_text(cells)
+def check(tmp_path, data_delay, clock_delay, tsu, th, stop=None):
+    (tmp_path / "setup_hold_cells.sp").write_text(with_delays(CELLS.read_text(), data_delay, clock_delay))
     (tmp_path / "select_check_cells.sp").write_text((ROOT / "tests" / "cases" / "select_check_cells.sp").read_text())
-    body = CHECK.read_text().split("\n", 1)[1]
+    body = fine_steps(CHECK.read_text().split("\n", 1)[1])
     body = re.sub(r"^\.param tsu = \S+$", f".param tsu = {tsu}n", body, flags=re.M)
     body = re.sub(r"^\.param th = \S+$", f".param th = {th}n", body, flags=re.M)
+    if stop:
+        cut = re.sub(r"^tran (\S+) 78n ", rf"tran \1 {stop} ", body, flags=re.M)
+        assert cut != body
+        body = cut
     deck = tmp_path / "check.sp"
     deck.write_text("select check on stand-in cells\n.param vdd=3.3 vddl=1.2\n.include select_check_cells.sp\n" + body)
     run = tools.run(["ngspice", "-b", str(deck)], TIMEOUT, cwd=tmp_path, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    found = {}
-    for line in run.stdout.splitlines():
-        match = re.match(r"^(select_\w+_ok) = (\S+)$", line.strip())
-        if match:
-            found[match[1]] = number(match[2])
-    return run, found
+    return run, printed(run.stdout, r"select_\w+_ok")
 
 
 # the stand-in's setup is data_delay - clock_delay and its hold the negative
@@ -138,6 +129,12 @@ def check(tmp_path, data_delay, clock_delay, tsu, th):
 def test_check_sees_a_limit_just_past(tmp_path, data, clock, tsu, th, setup_ok, hold_ok):
     run, found = check(tmp_path, data, clock, tsu, th)
     assert found == {"select_setup_ok": setup_ok, "select_hold_ok": hold_ok}, run.stdout[-3000:]
+
+
+# a run that ends before the last edge it checks fails both rows
+def test_check_cut_short_fails(tmp_path):
+    run, found = check(tmp_path, 2.0, 0.5, 3, 1, stop="50n")
+    assert found == {"select_setup_ok": 0, "select_hold_ok": 0}, run.stdout[-3000:]
 
 
 def test_check_fails_without_the_register(tmp_path):

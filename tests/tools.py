@@ -22,6 +22,30 @@ def run(command, timeout, **options):
         pytest.fail(f"{command[0]} did not finish within {timeout} s")
 
 
+# stand-in cells that change state only at analog time points need a finer
+# largest step than a deck's own
+def fine_steps(body, step="0.1n"):
+    stepped = re.sub(r"^(\s*tran \S+ \S+ 0) \S+$", rf"\1 {step}", body, flags=re.M)
+    assert stepped != body, "the deck has no tran line with a largest step"
+    return stepped
+
+
+# the stand-in cells of tests/cases with their data and clock delays set
+def with_delays(cells, data_delay, clock_delay):
+    cells = re.sub(r"\.param data_delay = \S+", f".param data_delay = {data_delay}n", cells)
+    return re.sub(r"\.param clock_delay = \S+", f".param clock_delay = {clock_delay}n", cells)
+
+
+# the figures that ngspice printed as "name = value", for names that match
+def printed(output, names):
+    found = {}
+    for line in output.splitlines():
+        match = re.match(rf"^({names}) = (\S+)$", line.strip())
+        if match:
+            found[match[1]] = number(match[2])
+    return found
+
+
 def number(text):
     if not NUMBER.fullmatch(text):
         raise ValueError(f"not a number: {text!r}")
