@@ -12,6 +12,9 @@ METAL1 = (8, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 
+# the tap and metal width of the ring pieces in mag/
+WIDTH_UM = 0.4
+
 
 class InputError(Exception):
     pass
@@ -74,6 +77,15 @@ def guarded_boxes(layout, top, guarded):
     return db.Region([box.transformed(i.trans() * i.inst_trans()) for i in instances.each()])
 
 
+# shapes that touch at a point or along less than the width merge into one
+# polygon, so the ring is judged on what is left of it once every part
+# narrower than WIDTH_UM is taken away: at twice the scale, each edge moves in
+# by one database unit less than the width
+def full_width(region, dbu):
+    width = round(WIDTH_UM / dbu)
+    return region.transformed(db.ICplxTrans(2.0)).sized(-(width - 1)).merged()
+
+
 def loops_around(region, boxes):
     loops = 0
     for polygon in region.each():
@@ -96,14 +108,14 @@ def check_ring(layout, text):
         tap = (activ & flat_layer(layout, top, guarded, NWELL)) - psd
     tap = tap.merged()
     metal = flat_layer(layout, top, guarded, METAL1).merged()
-    boxes = guarded_boxes(layout, top, guarded)
+    boxes = guarded_boxes(layout, top, guarded).transformed(db.ICplxTrans(2.0))
 
     faults = []
     counts = []
     for name, region in (("tap", tap), ("metal", metal)):
         holes = sum(polygon.holes() for polygon in region.each())
         counts.append(f"{name} {region.count()} polygons {holes} holes")
-        loops = loops_around(region, boxes)
+        loops = loops_around(full_width(region, layout.dbu), boxes)
         if loops == 0:
             faults.append(f"{name} has no closed loop around {guarded_name}")
         elif loops > 1:

@@ -112,6 +112,30 @@ def test_two_loops_fail(tmp_path):
     assert_fails(layout("two_loops", tmp_path), "top:core:psub", "tap has 2 closed loops around core")
 
 
+# corners: sides that touch at a point, or meet along less than the width
+
+@pytest.mark.parametrize("kind", ["psub", "nwell"])
+def test_corner_without_tap_fails(tmp_path, kind):
+    reason = assert_fails(layout(f"corner_without_tap_{kind}", tmp_path), f"top:core:{kind}",
+                          "tap has no closed loop around core")
+    assert "metal" not in reason
+
+
+def test_corner_drawn_at_the_width_passes(tmp_path):
+    assert_passes(layout("corner_drawn_full", tmp_path), "top:core:psub")
+
+
+def test_corner_tap_one_unit_short_fails(tmp_path):
+    reason = assert_fails(layout("corner_tap_short", tmp_path), "top:core:psub", "tap has no closed loop around core")
+    assert "metal" not in reason
+
+
+def test_corner_metal_one_unit_short_fails(tmp_path):
+    reason = assert_fails(layout("corner_metal_short", tmp_path), "top:core:psub",
+                          "metal has no closed loop around core")
+    assert "tap" not in reason
+
+
 # several rings in one run
 
 RINGS = ["top:core_n:psub", "top:core_p:nwell"]

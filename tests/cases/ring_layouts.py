@@ -63,8 +63,8 @@ def place(parent, cell, x, y, rotation=db.Trans.R0):
 
 # a ring of abutting pieces whose inner edge is x1 y1 x2 y2 in steps, less
 # the side pieces whose lower left corners are listed in missing
-def ring(layout, parent, kind, inner=INNER, missing=()):
-    side, corner = piece_cells(layout, kind)
+def ring(layout, parent, kind, inner=INNER, missing=(), corner=None):
+    side, corner_cell = piece_cells(layout, kind)
     x1, y1, x2, y2 = (STEP * n for n in inner)
     for x in range(x1, x2, STEP):
         for y in (y1 - WIDTH, y2):
@@ -74,8 +74,17 @@ def ring(layout, parent, kind, inner=INNER, missing=()):
         for x in (x1, x2 + WIDTH):
             if (x - WIDTH, y) not in missing:
                 place(parent, side, x, y, db.Trans.R90)
-    for x, y in ((x1 - WIDTH, y1 - WIDTH), (x2, y1 - WIDTH), (x1 - WIDTH, y2), (x2, y2)):
-        place(parent, corner, x, y)
+    for x, y in ((x1 - WIDTH, y1 - WIDTH), (x2, y1 - WIDTH), (x1 - WIDTH, y2)):
+        place(parent, corner_cell, x, y)
+
+    # a corner given as (tap, metal) is drawn in parent as squares of those
+    # sizes from its inner corner, which meet each side along their size
+    if corner is None:
+        place(parent, corner_cell, x2, y2)
+    else:
+        for size, metal in zip(corner, (False, True)):
+            if size:
+                tap(layout, parent, db.Box(x2, y2, x2 + size, y2 + size), kind, metal=metal, active=not metal)
 
 
 def ringed_core(kind, **options):
@@ -172,6 +181,30 @@ def two_rings_broken_nwell():
     return two_rings("nwell")
 
 
+# a corner without tap leaves its two sides touching at a point, which merges
+# them into one polygon
+def corner_without_tap_psub():
+    return ringed_core("psub", corner=(0, WIDTH))[0]
+
+
+def corner_without_tap_nwell():
+    return ringed_core("nwell", corner=(0, WIDTH))[0]
+
+
+# the sides of a drawn corner meet it along exactly the width, or one
+# database unit less
+def corner_drawn_full():
+    return ringed_core("psub", corner=(WIDTH, WIDTH))[0]
+
+
+def corner_tap_short():
+    return ringed_core("psub", corner=(WIDTH - 1, WIDTH))[0]
+
+
+def corner_metal_short():
+    return ringed_core("psub", corner=(WIDTH, WIDTH - 1))[0]
+
+
 def core_unplaced():
     layout, top = ringed_core("psub")
     core_cell(layout, "spare")
@@ -184,6 +217,7 @@ CASES = {
         whole_psub, whole_nwell, open_side, tap_gap_under, tap_gap_over, metal_gap_under, metal_gap_over,
         ring_beside, bare_ring, nwell_under_psd, two_loops, core_unplaced,
         two_rings_whole, two_rings_broken_psub, two_rings_broken_nwell,
+        corner_without_tap_psub, corner_without_tap_nwell, corner_drawn_full, corner_tap_short, corner_metal_short,
     )
 }
 

@@ -1,0 +1,10 @@
+magic
+tech ihp-sg13g2
+timestamp 1797926329
+<< checkpaint >>
+rect -1000 -1000 1040 1040
+<< metal1 >>
+rect 0 0 40 40
+<< properties >>
+string FIXED_BBOX 0 0 40 40
+<< end >>
