@@ -263,10 +263,15 @@ The ring-continuity check, klayout/ring_check.py, reads a GDS with KLayout::
     $PYTHON_EXE klayout/ring_check.py build/gds/sw_n.gds sw_n:sw_n_core:psub
 
 For each ring given as TOP:GUARDED:KIND it flattens TOP without the
-instances of GUARDED, merges the tap (Activ under pSD for psub, Activ in
-NWell outside pSD for nwell) and the Metal1 separately, without sizing, and
-requires exactly one merged polygon of each that encloses every instance of
-GUARDED in a hole. It prints one line for each ring and a last line
+instances of GUARDED and merges the tap (Activ under pSD for psub, Activ in
+NWell outside pSD for nwell) and the Metal1 separately. Shapes that touch
+only at a point, or along less than their width, merge into one polygon too,
+so each region is first shrunk until every part narrower than the 0.4 um of
+the ring pieces is gone (at twice the scale, each edge moves in by one
+database unit less than that width). The check then requires exactly one
+polygon of each that encloses every instance of GUARDED in a hole. Two sides
+that meet a corner along exactly 0.4 um pass, and one database unit less
+fails. It prints one line for each ring and a last line
 ``ring check: PASS`` or ``ring check: FAIL``. ``make ring`` runs it on the
 rings of the switch cells and of the control-path rows (ls12to33, ls_control
 and select_reg), and ``make test`` runs ``make ring``.

@@ -87,12 +87,12 @@ Level shifter
 
 benches/lshift.sp drives IN with 1 ns edges and loads OUT and OUTB with one
 inv_hv input and 3 fF each. It measures the delays between the 50% crossings
-of IN and of each output, and the mean current from VIN and from VDDL over
-8 ns with IN held low and held high, the loads supplied apart. The signoff
-rows bound every delay to 5 ns and every static current to 20 nA, so that the
-nine channels take less than a fifth of the 2 uA of housekeeping current in
-the efficiency budget. Worst over 30 mismatch samples, from ``signoff sim
-signoff/meekap.toml lshift --samples 30`` on the extracted cell:
+of IN and of each output, and the current from VIN and from VDDL at the
+operating point with IN held low and held high, the loads supplied apart. The
+signoff rows bound every delay to 5 ns and every static current to 20 nA, so
+that the nine channels take less than a fifth of the 2 uA of housekeeping
+current in the efficiency budget. Worst over 30 mismatch samples, from
+``signoff sim signoff/meekap.toml lshift`` on the extracted cell:
 
 .. list-table::
    :header-rows: 1
@@ -106,33 +106,35 @@ signoff/meekap.toml lshift --samples 30`` on the extracted cell:
      - VIN, IN low / high (nA)
      - VDDL, IN low / high (nA)
    * - tt
-     - 0.489
-     - 1.735
-     - 0.749
-     - 1.330
+     - 0.483
+     - 1.720
+     - 0.743
+     - 1.323
      - 0.0014 / 0.0014
      - 0.00008 / 0.0003
    * - ss_hot
-     - 0.702
-     - 2.551
-     - 1.101
-     - 1.917
+     - 0.696
+     - 2.535
+     - 1.095
+     - 1.906
      - 0.109 / 0.112
      - 0.0066 / 0.060
    * - ff_cold
      - 0.325
-     - 1.258
-     - 0.540
-     - 0.995
+     - 1.250
+     - 0.536
+     - 0.986
      - 0.0007 / 0.0007
      - 0.000004 / 0.000006
 
 A rising OUT follows a pull-down flipping the latch and is fast. A falling
 OUT waits for the weak latch pmos to pull the other node up and is the slow
-edge. benches/hand/lshift_wave.sp prints the waveform of the same run at tt,
-and benches/hand/lshift_crossing.py reads the four crossings from it. The two
-readings agree within 0.1 ps (OUT fall 1.7163 ns in both), and
-tests/test_lshift_hand.py holds them within 5%.
+edge. benches/hand/lshift_wave.sp prints the waveform of the same cell and
+sources at tt with a largest step of 5 ps, and benches/hand/lshift_crossing.py
+reads the four crossings from it. tests/test_lshift_hand.py holds the two
+readings within 5%. They differ by 0.2 to 1.0% (OUT fall 1.701 ns from the
+bench and 1.716 ns from the waveform), which is the cost of the bench's
+simulation setting on this cell alone.
 
 Crossings outside CI, nominal devices on the extracted cell, were run once by
 hand on copies of benches/lshift.sp with the case's model library,
@@ -222,11 +224,10 @@ negative. For a rising and a falling select the deck checks that a lead of
 5 ns is taken and one of -5 ns is not, and then halves the span eleven times,
 to 5 ps. Times are taken
 between the starts of equal edges at the pins, which is also between their
-50% crossings. The deck integrates with Gear's method and a largest step of 0.1 ns, because
-with trapezoidal integration or a longer step a few samples in a hundred
-stopped on a too small timestep while a latch flipped. Worst over 30 mismatch
-samples on the extracted cells, from ``signoff sim signoff/meekap.toml
-setup_hold --corner C --samples 30``:
+50% crossings. The deck uses the simulation setting below and alters the
+select source in place between trials, which spares a rebuild of the circuit
+for each of the 26 transients. Worst over 30 mismatch samples on the
+extracted cells, from ``signoff sim signoff/meekap.toml setup_hold``:
 
 .. list-table::
    :header-rows: 1
@@ -238,29 +239,29 @@ setup_hold --corner C --samples 30``:
      - Hold, rising (ns)
      - Hold, falling (ns)
    * - tt
-     - 0.020
-     - 1.357
-     - 0.000
-     - -1.304
-   * - ss_hot
-     - 0.068
-     - 2.046
-     - -0.029
-     - -1.968
-   * - ff_cold
-     - 0.024
-     - 0.957
+     - 0.029
+     - 1.343
      - -0.005
+     - -1.289
+   * - ss_hot
+     - 0.063
+     - 2.026
+     - -0.024
+     - -1.948
+   * - ff_cold
+     - 0.020
+     - 0.957
+     - 0.000
      - -0.918
 
 A falling select is late by the slow falling edge of the shifter, so it sets
 the setup time, and a rising select sets the hold time. As a hand check at
 tt, the falling setup is the OUT fall of the select channel less the OUT rise
-of the STEP channel plus the flip-flop's setup for a falling D:
-1.716 - 0.476 + 0.045 = 1.285 ns, against 1.309 to 1.357 ns from the search
-over the 30 samples. The falling hold is the negative of the same delay
-difference plus the flip-flop's hold, -1.240 - 0.037 = -1.277 ns, against
--1.304 to -1.353 ns.
+of the STEP channel, both read from the 5 ps waveform, plus the flip-flop's
+setup for a falling D: 1.716 - 0.476 + 0.045 = 1.285 ns, against 1.294 to
+1.343 ns from the search over the 30 samples. The falling hold is the
+negative of the same delay difference plus the flip-flop's hold,
+-1.240 - 0.037 = -1.277 ns, against -1.289 to -1.338 ns.
 
 The datasheet takes the worst of every corner and sample and adds about 1 ns
 for host edges slower than 0.5 ns, VDDL ripple and the crossings outside CI:
@@ -286,21 +287,183 @@ complement at the setup limit before one edge, back at the hold limit after
 the next, and the same again in the other direction, so every bit meets both
 limits rising and falling. The rows select_setup_hold_at_setup and
 select_setup_hold_at_hold require the right code after every such edge, at
-every corner and sample.
+every corner and sample. The deck also prints clock_to_q_ns, the slowest
+delay from STEP at its pin to a Q crossing half of VIN at the two edges where
+every bit changes, which has no row and serves to compare simulation
+settings.
 
 tests/test_setup_hold.py runs both decks on stand-in cells (an ideal shifter
 and a sampling flip-flop whose data path is longer than its clock path by a
-set time) and checks that the search finds that time within 0.25 ns, that it
-prints nothing where a bound does not bracket the time, and that the check
-bench fails with a limit 0.3 ns short of the stand-in's.
+set time, from XSPICE digital models) and checks that the search finds that
+time within 0.25 ns, that it prints nothing
+where a bound does not bracket the time, and that the check bench fails with
+a limit 0.3 ns short of the stand-in's. The stand-ins change state only at
+analog time points, so the tests run the decks with a largest step of
+0.1 ns.
+
+Long run
+--------
+
+benches/control_run.sp runs ls_control into select_reg for 2 us with STEP
+at 10 MHz, the case of the review's probe (Probe: timestep stops in the
+control leaves), near the 3 to 25 us for which a converter bench holds the
+control leaves. The selects
+and SOFT change on the falling edge of STEP with 1 ns edges, each staying
+one, two or three periods. 40 ns after each of the 20 rising edges, every bit
+of the register must hold the level that its select had at the edge, and the
+row control_long_run requires that at every corner. A simulation that stops
+voids the run, and the deck also fails a run that ends before the last edge
+it checks, so a stop in a run of this length fails CI. The row has no samples,
+because 30 samples at three corners cost about 19 minutes of two cores.
+tests/test_control_run.py runs the deck on the stand-in cells. A register
+that follows passes. A data path 51.5 ns longer than the clock path fails and
+one 49.5 ns longer passes, a clock path of 35.5 ns gives Q after the read and
+fails while one of 33.5 ns passes, a run cut to 1 us fails, and a missing or
+garbled cell prints no figure.
+
+Simulation setting
+------------------
+
+Every bench that holds the extracted control leaves uses trapezoidal
+integration, a largest step of 2 ns, the KLU solver and a charge tolerance
+(``chgtol``) of 1e-16 C. The settings are written in each deck.
+
+ngspice's default charge tolerance of 1e-14 C is about the whole charge of a
+small node of the extracted leaves (a few femtofarads at 3.3 V), so the
+truncation error of such a node seldom shortens the step. A step could then cross a
+latch edge whole, and the Newton iteration started far from the solution.
+At some of the biases it visited, the PSP103 model of the kit returned NaN,
+and ngspice, which limits no voltage step of these OSDI devices and keeps a
+NaN once it is in the solution, stopped on a too small timestep. The node it
+names is the first of the matrix, which is why the stop followed the order of
+the netlist. With floating-point traps set, the first invalid operation in
+the deck of ff_cold sample 3 (with the reordered stacks of the table below)
+was inside psp103.osdi, the square root in the SRH term of its JUNCAP2
+junction model taken of 1 - 1.0000000062, and with
+the direct operating point skipped a logarithm of -643 at another iterate.
+Both fell in the operating point, where ngspice's gmin stepping recovers. The
+NaN that stops the transient was not caught this way, so that it comes from
+the same code is inferred, not shown.
+
+The attempts below ran the 2 us case of the long run (its sources, SOFT high
+for four periods and low for two) on the extracted ls_control and select_reg
+with sample headers of select_check (signoff's seeds), one thread per run,
+on the samples that each result names or on all 90 where it gives a count.
+Results marked (probe) come from Probe: timestep stops in the control leaves,
+which ran its own sources on three samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Result
+   * - Gear, largest step 0.1 ns (the earlier setting)
+     - Ran in three samples, 72 to 86 s each (probe).
+   * - trapezoidal, 1 ns
+     - Stopped at tt sample 1 and ff_cold sample 3 (probe), and here at
+       0.30 and 1.90 us in the same samples. Before each stop, stack nodes of
+       dffr_hv that both of their devices had left reached 7.1 to 8.5 V or
+       -2.5 V.
+   * - ``klu``, ``method=gear maxord=2``, ``vntol=1e-5``, ``abstol=1e-11``,
+       ``rshunt=1e12``, ``gmin=1e-10``, ``xmu=0.4``, 2 ns input edges,
+       ``pre_layout=1``, the NQS model, all with 1 ns
+     - A stop in at least one of three samples each (probe).
+   * - The NAND and NOR stacks of dffr_hv reordered, so that the clear
+       device sits next to the rail and no stack node floats while CLR is
+       low (an edit of the extracted netlist), trapezoidal, 1 ns
+     - Every node stayed within -0.51 and 3.56 V at tt 1 and ss_hot 7, but
+       ff_cold sample 3 still stopped at 0.10 us, 1.8 ns after the first
+       select edge. Not adopted.
+   * - ls_control alone, trapezoidal, 1 ns
+     - Ran at tt 1 and ff_cold 3 in 6 s, so the stops need select_reg.
+   * - ``trtol=1``, trapezoidal, 1 ns
+     - 90 of 90 ran, 31 to 44 s on average per corner. The level-shifter
+       delays read 15 ps away from a run with a 10 ps step.
+   * - ``chgtol=1e-16``, trapezoidal, 1 ns
+     - 90 of 90 ran, 38 s on average.
+   * - ``chgtol=1e-15``, KLU, 2 ns
+     - 88 of 90 ran. ff_cold samples 24 and 25 stopped at 0.50 and 0.10 us.
+   * - ``chgtol=1e-16``, KLU, 2 ns (adopted)
+     - 90 of 90 ran, 23 to 33 s each. At tt 1, ss_hot 7 and ff_cold 3 every
+       node stayed within -0.55 and 3.68 V, as with Gear and 0.1 ns.
+
+The adopted setting was then compared, on the first five samples of each
+corner, with the Gear 0.1 ns setting and with a tight run (trapezoidal,
+``reltol=1e-5``, ``abstol=1e-14``, ``vntol=1e-7``, largest step 10 ps), using
+``signoff sim ... --samples 5`` on copies of the project whose
+benches/setup_hold.sp and benches/select_check.sp carried the other
+settings. The setup and hold times are found to 4.9 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, largest difference over 15 runs (ps)
+     - Adopted to Gear 0.1 ns
+     - Adopted to tight
+     - Gear 0.1 ns to tight
+   * - Setup and hold times, rising and falling
+     - 24.4
+     - 4.9
+     - 24.4
+   * - clock_to_q_ns of select_check
+     - 25.2
+     - 5.5
+     - 24.7
+
+The adopted setting stays within one search step of the tight run, while
+Gear with 0.1 ns differs from both by up to 24 ps, most at ss_hot for the
+falling setup and at ff_cold for the clock to Q. The figures therefore do not
+stay within 10 ps of the Gear 0.1 ns figures, because those are the less
+accurate ones. Over all 90 runs the worst setup and hold times moved by at
+most 20 ps (falling setup at ss_hot, 2.046 to 2.026 ns).
 
 Simulation time
 ---------------
 
-Every row above runs at three corners with 30 samples, 90 runs a bench. One
-run on one core takes about 2.3 s for benches/lshift.sp, 19 s for
-benches/setup_hold.sp (26 transients of 36 ns) and 16 s for
-benches/select_check.sp (one transient of 78 ns over 325 devices). On a clean
-clone whose .ci/run was held to two cores with taskset, the whole spec group
-of signoff took 1454 s, almost all of it in these three benches, and .ci/run
-took 28 min 43 s.
+Every row above runs at three corners with 30 samples, 90 runs a bench, and
+control_long_run runs once at each corner. Each bench was timed with
+``signoff sim signoff/meekap.toml BENCH`` held to two cores with taskset, on
+this machine while a .ci/run held two other cores. The earlier decks (Gear,
+0.1 ns, a rebuild of the circuit for each search trial and static currents
+read over 10 ps steps) were timed on a clean clone of the commit before the
+change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Bench
+     - Earlier decks (s)
+     - Now (s)
+     - One run now (s of one core)
+   * - benches/lshift.sp
+     - 112
+     - 29
+     - 0.6
+   * - benches/setup_hold.sp
+     - 611
+     - 401
+     - 8.9
+   * - benches/select_check.sp
+     - 381
+     - 459
+     - 10.2
+   * - benches/control_run.sp
+     -
+     - 64
+     - 32
+   * - All control-path rows
+     - 1104
+     - 953
+     -
+
+The control-path rows thus take 15 min 53 s of two cores, against 18 min 24 s
+before, and against the 5 minutes that the CI budget of the plan gives them,
+which is not met. The time of a run is set by the Newton iterations at the
+edges, about 1.5 ms each for the 325 devices of select_check, and not by the
+largest step. In 78 ns select_check makes 936 time points and 3,807
+iterations with Gear and 0.1 ns, and 978 and 4,889 now (tt sample 1). A larger largest step helps only the benches with long
+quiet spans (benches/lshift.sp, and the 2 us run at 12 to 17 s of one core
+per simulated microsecond).

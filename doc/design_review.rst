@@ -11,7 +11,8 @@ benches, ``meekap::exb`` with the host sequencer and the frame sources,
 ``meekap::size`` with the switch table, the 1:1 bench and the chain model,
 the capacitor arrays and rings with the caps bench and the
 ring-continuity check, and the level shifters and select register with their
-setup and hold benches are built. Where the covering part does not exist yet, the tables say so.
+setup and hold benches and the 2 us run of both are built. Where the covering
+part does not exist yet, the tables say so.
 
 First review
 ------------
@@ -221,7 +222,7 @@ names sections of meekap architecture.
      - benches/setup_hold.sp finds the least setup and hold of a rising and
        a falling select against STEP, both through their level shifters, at
        every corner and 30 samples. The worst are 2.03 ns of setup and
-       0.02 ns of hold, and the datasheet gives 3 ns and 1 ns (Control path),
+       0.00 ns of hold, and the datasheet gives 3 ns and 1 ns (Control path),
        which the rows select_setup_* and select_hold_* hold. The own rows
        select_setup_hold_at_setup and select_setup_hold_at_hold drive all
        nine inputs through ls_control into select_reg exactly at those limits
@@ -346,6 +347,105 @@ or run that will cover it.
      - The time of every bench is measured as it lands. Control path gives
        those of the level-shifter and setup and hold benches. Not built yet:
        the converter benches and their step budgets.
+
+Fourth review
+-------------
+
+These findings come from the fourth round of Design review of the exb3 plan,
+on the two-level benches and the CI budget. Its later findings T8 to T13, on
+the restart through LEVEL, belong to parts that are not built and are listed
+in signoff/pending under ``cell:level_reader``, ``own:step_pause``,
+``own:sequencer_sources`` and ``cell:exb3``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - ls_control with select_reg stops ngspice on a too small timestep with a
+       largest step of 1 ns, and the stop moves to another node when one
+       device line moves.
+     - critical
+     - The control leaves run with a largest step of at least 0.5 ns at every
+       corner and sample, and an own 2 us row fails on a stop.
+     - The cause is a charge tolerance larger than the charge of the leaves'
+       small nodes, and every control deck now runs with ``chgtol=1e-16``,
+       KLU and a largest step of 2 ns (Control path, Simulation setting).
+       90 of 90 runs of the 2 us case ran on the samples of select_check.
+       The row control_long_run runs benches/control_run.sp at every corner,
+       and the 30-sample rows of benches/lshift.sp, benches/setup_hold.sp and
+       benches/select_check.sp run on the same setting, so a stop in any
+       sample fails CI. tests/test_control_run.py holds the deck's checks.
+   * - T2
+     - The CI table does not add up, and the control-path rows take 15
+       minutes of two cores against a share of 5.
+     - critical
+     - The table is rebuilt from measured rates, and the control-path rows
+       must come down to 5 minutes before it holds.
+     - The times of every control-path bench before and after the repair
+       are in Control path, Simulation time. The rows take 15 min 53 s of two
+       cores after it (the 2 us row included) against 18 min 24 s before, so
+       the 5-minute share is not met, and the dead-time and reset rows of the
+       next parts must be budgeted against that figure.
+   * - T3
+     - Sized at 10 MHz, code 4 at ss_hot reads about 1.54 kohm at a 5 MHz
+       STEP, and no bench runs below the sized clock.
+     - major
+     - STEP is the sized clock within 2%, and every converter bench runs at
+       the slowest clock of that range.
+     - Not built yet: the converter benches at 9.8 MHz. benches/control_run.sp
+       runs the control leaves at 10 MHz and has no row on the output.
+   * - T4
+     - A cross-check held only to the power path passes a macro whose output
+       resistance is past the limit.
+     - major
+     - The output-resistance and efficiency rows run on the macro, with the
+       power path beside it and own rows on the difference.
+     - Not built yet: the macro benches, listed under
+       ``own:macro_cross_check``.
+   * - T5
+     - With VIN before VDDL, the start-up run holds the gates off by its own
+       sources, so a VDDL monitor that does not hold the drivers passes.
+     - major
+     - The control strip proves both power-up orders, with STEP running and
+       stopped, at every corner and with samples where a threshold decides.
+     - Not built yet: the power-up benches of the control strip, listed
+       under ``own:power_up`` and ``cell:nog``.
+   * - T6
+     - The shipped sequencer is never run against the bench sources, so a
+       READY synchroniser of two flip-flops releases the hold on a ratio-7
+       code and every bench passes.
+     - major
+     - An Icarus test compares exb3_seq.v cycle by cycle with the generated
+       sources of every scenario, and a planted patch that moves the select
+       update to the rising edge must fail it.
+     - tests/test_exb3_seq.py runs exb3_seq.v against the frame table that
+       benches/exb3_frames.inc is generated from, at every ratio, and fails
+       with the outputs moved to the rising edge of STEP. Not built yet: the
+       scenarios with READY, pauses and power-up, and the [[fault]] entry,
+       listed under ``own:sequencer_sources``.
+   * - T7
+     - Three mutants without the tap diffusion of a ring corner piece passed
+       the ring check, because shapes that touch at a point merge into one
+       polygon.
+     - major
+     - The ring check requires an overlap of the tap width where the sides
+       meet.
+     - klayout/ring_check.py now judges each ring on what remains once every
+       part narrower than the 0.4 um of the ring pieces is removed.
+       tests/test_ring_check.py has a corner without tap of each kind, a
+       corner drawn at exactly the width, which passes, and corners of tap
+       or metal one database unit short, which fail.
+       tests/test_ring_corners.py builds a ringed switch and a level-shifter
+       row with each of three corner mutants in tests/cases (the tap taken
+       from psub_corner and from nwell_corner, and a psub_corner tap one grid
+       step short) and requires the check to fail, and with the pieces as
+       drawn to pass. Every ring of ``make ring`` passes.
 
 Found while building meekap::exb
 --------------------------------

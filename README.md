@@ -69,7 +69,7 @@ A ringed switch is saved as NAME with its finger array in NAME_core, ringed by `
 
 `meekap::exb3_capacitors -dir build/mag` builds exb3_cfly (the three flying capacitors, 23 MIM units each) and exb3_cout (17 mosn and 17 mosp units). doc/capacitors.rst describes the units, the arrays, their capacitance and the rings.
 
-build.tcl also builds ls12to33 (one level-shifter channel), ls_control (the nine channels of STEP, the seven selects and SOFT) and select_reg (the eight flip-flops of the selects and SOFT). doc/control.rst describes the leaf cells, their benches and the setup and hold times of the selects against STEP (3 ns and 1 ns).
+build.tcl also builds ls12to33 (one level-shifter channel), ls_control (the nine channels of STEP, the seven selects and SOFT) and select_reg (the eight flip-flops of the selects and SOFT). doc/control.rst describes the leaf cells, their benches, the setup and hold times of the selects against STEP (3 ns and 1 ns), the 2 us run of the control leaves and the simulation setting that every bench holding them uses.
 
 ## Sign-off
 
