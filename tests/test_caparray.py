@@ -65,12 +65,10 @@ REFUSALS = [
                  ["add up to 7 units", "rows of 3 columns"], id="counts_not_rows_of_columns"),
     pytest.param("cap", ["-unit", "cu50", "-map", "A B", "-counts", "4 3", "-rows", "2"],
                  ["add up to 7 units", "2 rows"], id="rows_not_dividing"),
-    pytest.param("cap", ["-unit", "cu50", "-map", "A B"],
-                 ["give -counts, or -columns and -rows"], id="shape_missing"),
     pytest.param("cap", ["-unit", "cu50", "-map", "A B", "-columns", "4"],
-                 ["give -counts, or -columns and -rows"], id="shape_columns_only"),
+                 ["give -counts, or -columns and -rows", "none of the three"], id="shape_columns_only"),
     pytest.param("cap", ["-unit", "mosn", "-map", "A B", "-rows", "2"],
-                 ["give -counts, or -columns and -rows"], id="mos_shape_rows_only"),
+                 ["give -counts, or -columns and -rows", "none of the three"], id="mos_shape_rows_only"),
     pytest.param("cap", ["-unit", "cu50", "-map", "A B", "-columns", "3", "-rows", "3"],
                  ["9 units", "3 by 3", "equally among 2 capacitors"], id="share_not_dividing"),
     pytest.param("cap", ["-unit", "cu50", "-map", "A B", "-columns", "0", "-rows", "2"],
@@ -236,6 +234,11 @@ BUILDS = [
     pytest.param(["-map", "A B C D E F G", "-counts", "1 1 1 1 1 1 1"], (7, 1),
                  {name: 1 for name in "ABCDEFG"}, id="seven"),
     pytest.param(["-map", "A B", "-columns", "2", "-rows", "2"], (2, 2), {"A": 2, "B": 2}, id="equal_share"),
+    # without -counts, -columns and -rows each capacitor has one unit
+    pytest.param(["-map", "A B"], (2, 1), {"A": 1, "B": 1}, id="default_two"),
+    pytest.param(["-map", "A B C D"], (2, 2), {name: 1 for name in "ABCD"}, id="default_four"),
+    pytest.param(["-map", "A B C", "-dummies", "1"], (5, 3), {"A": 1, "B": 1, "C": 1, DUMMY: 12},
+                 id="default_ring"),
     pytest.param(["-unit", "cu50 cu50", "-map", "A B", "-counts", "3 3", "-columns", "2"], (2, 3),
                  {"A": 3, "B": 3}, id="columns_only"),
     pytest.param(["-map", "A B", "-counts", "3 3", "-rows", "2"], (3, 2), {"A": 3, "B": 3}, id="rows_only"),
@@ -396,7 +399,7 @@ def test_port_labels(builds, request, arguments, shape, counts):
         assert len(layers) == 1, port
 
 
-@pytest.mark.parametrize("name", ["exb3_flying", "equal_share"])
+@pytest.mark.parametrize("name", ["exb3_flying", "equal_share", "default_four"])
 def test_no_like_neighbours(builds, name):
     grid = grid_built(builds, name)
     for (r, c), held in grid.items():
@@ -409,7 +412,7 @@ def test_built_units_follow_interleave(builds, interleaved, names, counts):
     assert grid_built(builds, "uneven_" + "_".join(counts.split())) == interleaved[names, counts]
 
 
-@pytest.mark.parametrize("name, width", [("ring", 1), ("ring_2", 2), ("six_with_ring", 1)])
+@pytest.mark.parametrize("name, width", [("ring", 1), ("ring_2", 2), ("six_with_ring", 1), ("default_ring", 1)])
 def test_dummy_ring(builds, name, width):
     grid = grid_built(builds, name)
     rows = 1 + max(r for r, _ in grid)

@@ -126,11 +126,16 @@ proc meekap::CapUnits {cmd unit map} {
     return $unit
 }
 
-# unit counts and the array's columns and rows; the counts must fill it
+# unit counts and the array's columns and rows; the counts must fill it, and
+# without counts or a shape each capacitor has one unit
 proc meekap::CapShape {cmd map counts columns rows} {
-    if {$counts eq "none"} {
+    if {$counts eq "none" && $columns eq "none" && $rows eq "none"} {
+        # the default array: one unit of each capacitor, shaped below as
+        # given counts are
+        set counts [lrepeat [llength $map] 1]
+    } elseif {$counts eq "none"} {
         if {$columns eq "none" || $rows eq "none"} {
-            error "$cmd: give -counts, or -columns and -rows to share the array equally"
+            error "$cmd: give -counts, or -columns and -rows to share the array equally, or none of the three for one unit of each capacitor"
         }
         set slots [expr {$columns * $rows}]
         if {$slots % [llength $map] != 0} {
