@@ -13,6 +13,11 @@ meekap::exb3_capacitors -dir build/mag
 # an array with a ring of dummy units
 meekap::caparray cap_demo -unit cu50 -map {A B} -columns 2 -rows 1 -dummies 1 -dir build/mag
 
+# the array and ring of the README's session: without -counts, -columns and
+# -rows each capacitor has one unit, and an nwell ring tied to VIN around it
+meekap::caparray cap_default -unit cu50 -map {A B C} -dummies 1 -dir build/mag
+meekap::ring cap_default_ring -around cap_default -kind nwell -dir build/mag
+
 # level shifters from the 1.2 V host: one channel, and the nine of the
 # control strip (STEP, the seven selects and SOFT), and the register of the
 # selects and SOFT
@@ -22,7 +27,7 @@ meekap::register_row select_reg -bits 8 -dir build/mag
 
 # the ringed cells as GDS, for the ring-continuity check
 file mkdir build/gds
-foreach cell {sw_n sw_p tg tg_40_80 ls12to33 ls_control select_reg} {
+foreach cell {sw_n sw_p tg tg_40_80 cap_default_ring ls12to33 ls_control select_reg} {
     load $cell
     gds write build/gds/$cell.gds
 }

@@ -73,9 +73,11 @@ Command
      - required
      - Capacitor names, at most seven (six with dummies). DUM is reserved.
    * - -counts {nA nB ...}
-     - equal shares
-     - Units of each capacitor. Without it, -columns and -rows are shared
-       equally.
+     - one each
+     - Units of each capacitor. Without it, -columns and -rows given
+       together are shared equally, and without all three each capacitor
+       has one unit. Only one of -columns and -rows without -counts is
+       refused.
    * - -columns C, -rows R
      - nearest square
      - Shape of the array. The counts must fill it exactly. Without either,
@@ -92,6 +94,19 @@ The units are assigned row by row. Each slot takes the capacitor furthest
 behind its share of the units placed so far and passes over one whose unit
 would sit beside or below its own. For exb3 this gives 23 columns of three
 rows with no two neighbours of one capacitor.
+
+The default array is the smallest one with equal shares: one unit of each
+capacitor, shaped as given counts are, so three capacitors take a row of
+three and four a square of two by two. The README's session builds
+``meekap::caparray cfly -unit cu50 -map {A B C} -dummies 1``, a row of A, B
+and C inside a ring of twelve dummy units, 5 by 3 units in all, and rings it
+with ``meekap::ring g1 -around cfly -kind nwell``. build.tcl builds the same
+two cells as cap_default and cap_default_ring, and tests/test_user_session.py
+holds the session's cells equal to them. Like cap_demo they are not in the
+signoff library, because MIM.gR bounds the MIM of the whole library, which
+exb3_cfly fills. tests/test_capacitor_set.py checks both with Magic's DRC,
+and ``make ring`` checks the nwell ring of cap_default_ring. Neither LVS nor
+the kit's KLayout deck is run on them.
 
 .. list-table::
    :header-rows: 1
@@ -273,5 +288,5 @@ polygon of each that encloses every instance of GUARDED in a hole. Two sides
 that meet a corner along exactly 0.4 um pass, and one database unit less
 fails. It prints one line for each ring and a last line
 ``ring check: PASS`` or ``ring check: FAIL``. ``make ring`` runs it on the
-rings of the switch cells and of the control-path rows (ls12to33, ls_control
-and select_reg), and ``make test`` runs ``make ring``.
+rings of the switch cells, of cap_default_ring and of the control-path rows
+(ls12to33, ls_control and select_reg), and ``make test`` runs ``make ring``.

@@ -89,9 +89,10 @@ def magic_drc_count(tmp_path, lines):
     return int(found[0][0])
 
 
-# cap_demo holds dummy units, and the kit's MIM.gR lets the signoff library
-# hold no MIM beside exb3_cfly, so Magic's own rules check it here
-@pytest.mark.parametrize("cell", ["cap_demo", "exb3_cout"])
+# cap_demo and cap_default hold dummy units, and the kit's MIM.gR lets the
+# signoff library hold no MIM beside exb3_cfly, so Magic's own rules check
+# them here; cap_default_ring is the array of the README's session in its ring
+@pytest.mark.parametrize("cell", ["cap_demo", "cap_default", "cap_default_ring", "exb3_cout"])
 def test_magic_drc_finds_nothing(tmp_path, cell):
     assert (ROOT / "build" / "mag" / f"{cell}.mag").is_file(), f"build.tcl did not build {cell}"
     assert magic_drc_count(tmp_path, [f"load {cell}"]) == 0
