@@ -55,7 +55,7 @@ The sign-off targets, typed as one line, run in turn:
 
     make drc lvs pex resim views ci
 
-`make drc`, `make lvs` and `make pex` build what is out of date and run one sign-off group on the 14 cells of the signoff library, and `make resim` runs the specification rows on the extracted netlists. While the converter is pending, each of the three groups prints PASS for 14 of 14 items, and `make resim` prints OPEN for the rows of signoff/pending that have no bench or no macro yet (ratio error, output resistance, efficiency, start-up, dead time and area) with their reasons. Each of the four ends with a last line of SIGNOFF PARTIAL, because it runs one group only, and exits 0. `make views` prints that build/generated/exb3_seq.v is the host sequencer and that the other hand-over views are pending. `make ci` runs `.ci/run`, which installs pytest, builds from a clean tree, runs `make test` and prints signoff/pending. Its signoff run ends with SIGNOFF OPEN while signoff/pending holds a row, and that is not signed off.
+`make drc`, `make lvs` and `make pex` build what is out of date and run one sign-off group on the 14 cells of the signoff library, and `make resim` runs the specification rows on the extracted netlists. In a run of `make drc lvs pex resim views` while the converter was pending, each of the three groups printed PASS for 14 of 14 items, and `make resim` printed OPEN for the rows of signoff/pending that have no bench or no macro yet (ratio error, output resistance, efficiency, start-up, dead time and area) with their reasons. Each of the four ended with a last line of SIGNOFF PARTIAL, because it runs one group only, and exited 0. `make views` prints that build/generated/exb3_seq.v is the host sequencer and that the other hand-over views are pending. `make ci` runs `.ci/run`, which installs pytest, builds from a clean tree, runs `make test` and prints signoff/pending. Its signoff run ends with SIGNOFF OPEN while signoff/pending holds a row, and that is not signed off.
 
 `make ring` runs the ring-continuity check on the GDS that build.tcl writes to build/gds, and `make test-exb` runs the tests of `meekap::exb` alone.
 
