@@ -1,49 +1,41 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798017988
+timestamp 1798018386
 << nwell >>
 rect 0 1400 6000 2800
 << hvnmos >>
 rect 225 320 315 520
 rect 775 320 865 720
 rect 955 320 1045 720
-rect 1135 320 1225 720
+rect 1135 320 1225 520
 rect 1315 320 1405 720
 rect 1795 320 1885 720
 rect 1975 320 2065 720
-rect 2155 320 2245 720
 rect 2335 320 2425 720
-rect 2515 320 2605 720
 rect 3475 320 3565 720
 rect 3655 320 3745 720
-rect 3835 320 3925 720
+rect 3835 320 3925 520
 rect 4015 320 4105 720
 rect 4495 320 4585 720
 rect 4675 320 4765 720
-rect 4855 320 4945 720
 rect 5035 320 5125 720
-rect 5215 320 5305 720
 << hvpmos >>
 rect 225 2080 315 2480
 rect 775 2080 865 2480
 rect 955 2080 1045 2480
-rect 1135 2080 1225 2480
+rect 1135 2280 1225 2480
 rect 1315 2080 1405 2480
 rect 1795 1680 1885 2480
 rect 1975 1680 2065 2480
-rect 2155 1680 2245 2480
 rect 2335 1680 2425 2480
-rect 2515 1680 2605 2480
 rect 3475 2080 3565 2480
 rect 3655 2080 3745 2480
-rect 3835 2080 3925 2480
+rect 3835 2280 3925 2480
 rect 4015 2080 4105 2480
 rect 4495 1680 4585 2480
 rect 4675 1680 4765 2480
-rect 4855 1680 4945 2480
 rect 5035 1680 5125 2480
-rect 5215 1680 5305 2480
 << hvndiff >>
 rect 700 706 775 720
 rect 150 506 225 520
@@ -58,12 +50,14 @@ rect 700 334 714 706
 rect 746 334 775 706
 rect 700 320 775 334
 rect 865 320 955 720
-rect 1045 706 1135 720
+rect 1045 706 1120 720
 rect 1045 334 1074 706
-rect 1106 334 1135 706
+rect 1106 520 1120 706
+rect 1240 706 1315 720
+rect 1240 520 1254 706
+rect 1106 334 1135 520
 rect 1045 320 1135 334
-rect 1225 706 1315 720
-rect 1225 334 1254 706
+rect 1225 334 1254 520
 rect 1286 334 1315 706
 rect 1225 320 1315 334
 rect 1405 706 1480 720
@@ -78,33 +72,31 @@ rect 1885 706 1975 720
 rect 1885 334 1914 706
 rect 1946 334 1975 706
 rect 1885 320 1975 334
-rect 2065 706 2155 720
+rect 2065 706 2140 720
 rect 2065 334 2094 706
-rect 2126 334 2155 706
-rect 2065 320 2155 334
-rect 2245 706 2335 720
-rect 2245 334 2274 706
+rect 2126 334 2140 706
+rect 2065 320 2140 334
+rect 2260 706 2335 720
+rect 2260 334 2274 706
 rect 2306 334 2335 706
-rect 2245 320 2335 334
-rect 2425 706 2515 720
+rect 2260 320 2335 334
+rect 2425 706 2500 720
 rect 2425 334 2454 706
-rect 2486 334 2515 706
-rect 2425 320 2515 334
-rect 2605 706 2680 720
-rect 2605 334 2634 706
-rect 2666 334 2680 706
-rect 2605 320 2680 334
+rect 2486 334 2500 706
+rect 2425 320 2500 334
 rect 3400 706 3475 720
 rect 3400 334 3414 706
 rect 3446 334 3475 706
 rect 3400 320 3475 334
 rect 3565 320 3655 720
-rect 3745 706 3835 720
+rect 3745 706 3820 720
 rect 3745 334 3774 706
-rect 3806 334 3835 706
+rect 3806 520 3820 706
+rect 3940 706 4015 720
+rect 3940 520 3954 706
+rect 3806 334 3835 520
 rect 3745 320 3835 334
-rect 3925 706 4015 720
-rect 3925 334 3954 706
+rect 3925 334 3954 520
 rect 3986 334 4015 706
 rect 3925 320 4015 334
 rect 4105 706 4180 720
@@ -119,22 +111,18 @@ rect 4585 706 4675 720
 rect 4585 334 4614 706
 rect 4646 334 4675 706
 rect 4585 320 4675 334
-rect 4765 706 4855 720
+rect 4765 706 4840 720
 rect 4765 334 4794 706
-rect 4826 334 4855 706
-rect 4765 320 4855 334
-rect 4945 706 5035 720
-rect 4945 334 4974 706
+rect 4826 334 4840 706
+rect 4765 320 4840 334
+rect 4960 706 5035 720
+rect 4960 334 4974 706
 rect 5006 334 5035 706
-rect 4945 320 5035 334
-rect 5125 706 5215 720
+rect 4960 320 5035 334
+rect 5125 706 5200 720
 rect 5125 334 5154 706
-rect 5186 334 5215 706
-rect 5125 320 5215 334
-rect 5305 706 5380 720
-rect 5305 334 5334 706
-rect 5366 334 5380 706
-rect 5305 320 5380 334
+rect 5186 334 5200 706
+rect 5125 320 5200 334
 << hvpdiff >>
 rect 150 2466 225 2480
 rect 150 2094 164 2466
@@ -154,9 +142,11 @@ rect 926 2094 955 2466
 rect 865 2080 955 2094
 rect 1045 2466 1135 2480
 rect 1045 2094 1074 2466
-rect 1106 2094 1135 2466
-rect 1045 2080 1135 2094
-rect 1225 2080 1315 2480
+rect 1106 2280 1135 2466
+rect 1225 2280 1315 2480
+rect 1106 2094 1120 2280
+rect 1045 2080 1120 2094
+rect 1255 2080 1315 2280
 rect 1405 2466 1480 2480
 rect 1405 2094 1434 2466
 rect 1466 2094 1480 2466
@@ -169,21 +159,17 @@ rect 1885 2466 1975 2480
 rect 1885 1694 1914 2466
 rect 1946 1694 1975 2466
 rect 1885 1680 1975 1694
-rect 2065 2466 2155 2480
+rect 2065 2466 2140 2480
 rect 2065 1694 2094 2466
-rect 2126 1694 2155 2466
-rect 2065 1680 2155 1694
-rect 2245 2466 2335 2480
-rect 2245 1694 2274 2466
+rect 2126 1694 2140 2466
+rect 2065 1680 2140 1694
+rect 2260 2466 2335 2480
+rect 2260 1694 2274 2466
 rect 2306 1694 2335 2466
-rect 2245 1680 2335 1694
-rect 2425 2466 2515 2480
+rect 2260 1680 2335 1694
+rect 2425 2466 2500 2480
 rect 2425 1694 2454 2466
-rect 2486 1694 2515 2466
-rect 2425 1680 2515 1694
-rect 2605 2466 2680 2480
-rect 2605 1694 2634 2466
-rect 2666 1694 2680 2466
+rect 2486 1694 2500 2466
 rect 3400 2466 3475 2480
 rect 3400 2094 3414 2466
 rect 3446 2094 3475 2466
@@ -194,15 +180,17 @@ rect 3626 2094 3655 2466
 rect 3565 2080 3655 2094
 rect 3745 2466 3835 2480
 rect 3745 2094 3774 2466
-rect 3806 2094 3835 2466
-rect 3745 2080 3835 2094
-rect 3925 2080 4015 2480
+rect 3806 2280 3835 2466
+rect 3925 2280 4015 2480
+rect 3806 2094 3820 2280
+rect 3745 2080 3820 2094
+rect 2425 1680 2500 1694
+rect 3955 2080 4015 2280
 rect 4105 2466 4180 2480
 rect 4105 2094 4134 2466
 rect 4166 2094 4180 2466
 rect 4105 2080 4180 2094
 rect 4420 2466 4495 2480
-rect 2605 1680 2680 1694
 rect 4420 1694 4434 2466
 rect 4466 1694 4495 2466
 rect 4420 1680 4495 1694
@@ -210,22 +198,18 @@ rect 4585 2466 4675 2480
 rect 4585 1694 4614 2466
 rect 4646 1694 4675 2466
 rect 4585 1680 4675 1694
-rect 4765 2466 4855 2480
+rect 4765 2466 4840 2480
 rect 4765 1694 4794 2466
-rect 4826 1694 4855 2466
-rect 4765 1680 4855 1694
-rect 4945 2466 5035 2480
-rect 4945 1694 4974 2466
+rect 4826 1694 4840 2466
+rect 4765 1680 4840 1694
+rect 4960 2466 5035 2480
+rect 4960 1694 4974 2466
 rect 5006 1694 5035 2466
-rect 4945 1680 5035 1694
-rect 5125 2466 5215 2480
+rect 4960 1680 5035 1694
+rect 5125 2466 5200 2480
 rect 5125 1694 5154 2466
-rect 5186 1694 5215 2466
-rect 5125 1680 5215 1694
-rect 5305 2466 5380 2480
-rect 5305 1694 5334 2466
-rect 5366 1694 5380 2466
-rect 5305 1680 5380 1694
+rect 5186 1694 5200 2466
+rect 5125 1680 5200 1694
 << hvndiffc >>
 rect 164 334 196 506
 rect 344 334 376 506
@@ -238,7 +222,6 @@ rect 1914 334 1946 706
 rect 2094 334 2126 706
 rect 2274 334 2306 706
 rect 2454 334 2486 706
-rect 2634 334 2666 706
 rect 3414 334 3446 706
 rect 3774 334 3806 706
 rect 3954 334 3986 706
@@ -248,7 +231,6 @@ rect 4614 334 4646 706
 rect 4794 334 4826 706
 rect 4974 334 5006 706
 rect 5154 334 5186 706
-rect 5334 334 5366 706
 << hvpdiffc >>
 rect 164 2094 196 2466
 rect 344 2094 376 2466
@@ -261,7 +243,6 @@ rect 1914 1694 1946 2466
 rect 2094 1694 2126 2466
 rect 2274 1694 2306 2466
 rect 2454 1694 2486 2466
-rect 2634 1694 2666 2466
 rect 3414 2094 3446 2466
 rect 3594 2094 3626 2466
 rect 3774 2094 3806 2466
@@ -271,7 +252,6 @@ rect 4614 1694 4646 2466
 rect 4794 1694 4826 2466
 rect 4974 1694 5006 2466
 rect 5154 1694 5186 2466
-rect 5334 1694 5366 2466
 << hvpsubdiff >>
 rect 60 116 5940 130
 rect 60 84 74 116
@@ -294,18 +274,14 @@ rect 1135 2480 1225 2516
 rect 1315 2480 1405 2516
 rect 1795 2480 1885 2516
 rect 1975 2480 2065 2516
-rect 2155 2480 2245 2516
 rect 2335 2480 2425 2516
-rect 2515 2480 2605 2516
 rect 3475 2480 3565 2516
 rect 3655 2480 3745 2516
 rect 3835 2480 3925 2516
 rect 4015 2480 4105 2516
 rect 4495 2480 4585 2516
 rect 4675 2480 4765 2516
-rect 4855 2480 4945 2516
 rect 5035 2480 5125 2516
-rect 5215 2480 5305 2516
 rect 225 1466 315 2080
 rect 225 1434 254 1466
 rect 286 1434 315 1466
@@ -318,32 +294,26 @@ rect 955 1466 1045 2080
 rect 955 1434 984 1466
 rect 1016 1434 1045 1466
 rect 955 720 1045 1434
-rect 1135 1466 1225 2080
+rect 1135 1466 1225 2280
 rect 1135 1434 1164 1466
 rect 1196 1434 1225 1466
-rect 1135 720 1225 1434
+rect 1135 520 1225 1434
 rect 1315 1466 1405 2080
 rect 1795 1630 1885 1680
 rect 1975 1630 2065 1680
-rect 2155 1630 2245 1680
-rect 1570 1616 2245 1630
+rect 1570 1616 2065 1630
 rect 1570 1584 1584 1616
-rect 1616 1584 2245 1616
-rect 1570 1570 2245 1584
+rect 1616 1584 2065 1616
+rect 1570 1570 2065 1584
 rect 1315 1434 1344 1466
 rect 1376 1434 1405 1466
 rect 1315 720 1405 1434
 rect 1795 720 1885 1570
 rect 1975 720 2065 1570
-rect 2155 720 2245 1570
-rect 2335 1630 2425 1680
-rect 2515 1630 2605 1680
-rect 2335 1570 2605 1630
-rect 2335 720 2425 1570
-rect 2515 1396 2605 1570
-rect 2515 1364 2544 1396
-rect 2576 1364 2605 1396
-rect 2515 720 2605 1364
+rect 2335 1396 2425 1680
+rect 2335 1364 2364 1396
+rect 2396 1364 2425 1396
+rect 2335 720 2425 1364
 rect 3475 1466 3565 2080
 rect 3475 1434 3504 1466
 rect 3536 1434 3565 1466
@@ -352,32 +322,26 @@ rect 3655 1466 3745 2080
 rect 3655 1434 3684 1466
 rect 3716 1434 3745 1466
 rect 3655 720 3745 1434
-rect 3835 1466 3925 2080
+rect 3835 1466 3925 2280
 rect 3835 1434 3864 1466
 rect 3896 1434 3925 1466
-rect 3835 720 3925 1434
+rect 3835 520 3925 1434
 rect 4015 1466 4105 2080
 rect 4495 1630 4585 1680
 rect 4675 1630 4765 1680
-rect 4855 1630 4945 1680
-rect 4270 1616 4945 1630
+rect 4270 1616 4765 1630
 rect 4270 1584 4284 1616
-rect 4316 1584 4945 1616
-rect 4270 1570 4945 1584
+rect 4316 1584 4765 1616
+rect 4270 1570 4765 1584
 rect 4015 1434 4044 1466
 rect 4076 1434 4105 1466
 rect 4015 720 4105 1434
 rect 4495 720 4585 1570
 rect 4675 720 4765 1570
-rect 4855 720 4945 1570
-rect 5035 1630 5125 1680
-rect 5215 1630 5305 1680
-rect 5035 1570 5305 1630
-rect 5035 720 5125 1570
-rect 5215 1396 5305 1570
-rect 5215 1364 5244 1396
-rect 5276 1364 5305 1396
-rect 5215 720 5305 1364
+rect 5035 1396 5125 1680
+rect 5035 1364 5064 1396
+rect 5096 1364 5125 1396
+rect 5035 720 5125 1364
 rect 225 284 315 320
 rect 775 284 865 320
 rect 955 284 1045 320
@@ -385,18 +349,14 @@ rect 1135 284 1225 320
 rect 1315 284 1405 320
 rect 1795 284 1885 320
 rect 1975 284 2065 320
-rect 2155 284 2245 320
 rect 2335 284 2425 320
-rect 2515 284 2605 320
 rect 3475 284 3565 320
 rect 3655 284 3745 320
 rect 3835 284 3925 320
 rect 4015 284 4105 320
 rect 4495 284 4585 320
 rect 4675 284 4765 320
-rect 4855 284 4945 320
 rect 5035 284 5125 320
-rect 5215 284 5305 320
 << polycont >>
 rect 254 1434 286 1466
 rect 804 1434 836 1466
@@ -404,13 +364,13 @@ rect 984 1434 1016 1466
 rect 1164 1434 1196 1466
 rect 1584 1584 1616 1616
 rect 1344 1434 1376 1466
-rect 2544 1364 2576 1396
+rect 2364 1364 2396 1396
 rect 3504 1434 3536 1466
 rect 3684 1434 3716 1466
 rect 3864 1434 3896 1466
 rect 4284 1584 4316 1616
 rect 4044 1434 4076 1466
-rect 5244 1364 5276 1396
+rect 5064 1364 5096 1396
 << metal1 >>
 rect 0 2656 6000 2800
 rect 0 2624 138 2656
@@ -527,20 +487,6 @@ rect 2268 1684 2312 1694
 rect 2448 2466 2492 2476
 rect 2448 1694 2454 2466
 rect 2486 1694 2492 2466
-rect 2088 1460 2090 1500
-rect 2130 1460 2132 1500
-rect 1728 334 1734 706
-rect 1766 334 1772 706
-rect 1728 324 1772 334
-rect 1908 706 1952 716
-rect 1908 334 1914 706
-rect 1946 334 1952 706
-rect 1908 200 1952 334
-rect 2088 706 2132 1460
-rect 2448 1500 2492 1694
-rect 2628 2466 2672 2600
-rect 2628 1694 2634 2466
-rect 2666 1694 2672 2466
 rect 3408 2466 3452 2600
 rect 3408 2094 3414 2466
 rect 3446 2094 3452 2466
@@ -558,10 +504,26 @@ rect 4128 2094 4134 2466
 rect 4166 2094 4172 2466
 rect 4128 1930 4172 2094
 rect 4428 2466 4472 2476
-rect 2628 1684 2672 1694
-rect 3408 1880 4322 1930
+rect 2088 1460 2090 1500
+rect 2130 1460 2132 1500
+rect 1728 334 1734 706
+rect 1766 334 1772 706
+rect 1728 324 1772 334
+rect 1908 706 1952 716
+rect 1908 334 1914 706
+rect 1946 334 1952 706
+rect 1908 200 1952 334
+rect 2088 706 2132 1460
+rect 2448 1500 2492 1694
 rect 2448 1460 2450 1500
 rect 2490 1460 2492 1500
+rect 2358 1396 2402 1406
+rect 2358 1364 2364 1396
+rect 2396 1364 2402 1396
+rect 2358 1320 2402 1364
+rect 2358 1280 2360 1320
+rect 2400 1280 2402 1320
+rect 2358 1268 2402 1280
 rect 2088 334 2094 706
 rect 2126 334 2132 706
 rect 2088 324 2132 334
@@ -570,20 +532,10 @@ rect 2268 334 2274 706
 rect 2306 334 2312 706
 rect 2268 200 2312 334
 rect 2448 706 2492 1460
-rect 2538 1396 2582 1406
-rect 2538 1364 2544 1396
-rect 2576 1364 2582 1396
-rect 2538 1320 2582 1364
-rect 2538 1280 2540 1320
-rect 2580 1280 2582 1320
-rect 2538 1268 2582 1280
 rect 2448 334 2454 706
 rect 2486 334 2492 706
 rect 2448 324 2492 334
-rect 2628 706 2672 716
-rect 2628 334 2634 706
-rect 2666 334 2672 706
-rect 2628 200 2672 334
+rect 3408 1880 4322 1930
 rect 3408 706 3452 1880
 rect 4278 1616 4322 1880
 rect 4278 1584 4284 1616
@@ -663,12 +615,15 @@ rect 4646 334 4652 706
 rect 4608 200 4652 334
 rect 4788 706 4832 1460
 rect 5148 1500 5192 1694
-rect 5328 2466 5372 2600
-rect 5328 1694 5334 2466
-rect 5366 1694 5372 2466
-rect 5328 1684 5372 1694
 rect 5148 1460 5150 1500
 rect 5190 1460 5192 1500
+rect 5058 1396 5102 1406
+rect 5058 1364 5064 1396
+rect 5096 1364 5102 1396
+rect 5058 1320 5102 1364
+rect 5058 1280 5060 1320
+rect 5100 1280 5102 1320
+rect 5058 1268 5102 1280
 rect 4788 334 4794 706
 rect 4826 334 4832 706
 rect 4788 324 4832 334
@@ -677,20 +632,9 @@ rect 4968 334 4974 706
 rect 5006 334 5012 706
 rect 4968 200 5012 334
 rect 5148 706 5192 1460
-rect 5238 1396 5282 1406
-rect 5238 1364 5244 1396
-rect 5276 1364 5282 1396
-rect 5238 1320 5282 1364
-rect 5238 1280 5240 1320
-rect 5280 1280 5282 1320
-rect 5238 1268 5282 1280
 rect 5148 334 5154 706
 rect 5186 334 5192 706
 rect 5148 324 5192 334
-rect 5328 706 5372 716
-rect 5328 334 5334 706
-rect 5366 334 5372 706
-rect 5328 200 5372 334
 rect 0 116 6000 200
 rect 0 84 74 116
 rect 5926 84 6000 116
@@ -704,14 +648,14 @@ rect 1730 1280 1770 1320
 rect 980 860 1020 900
 rect 2090 1460 2130 1500
 rect 2450 1460 2490 1500
-rect 2540 1280 2580 1320
+rect 2360 1280 2400 1320
 rect 3500 1140 3540 1180
 rect 3860 1000 3900 1040
 rect 4430 1280 4470 1320
 rect 3680 860 3720 900
 rect 4790 1460 4830 1500
 rect 5150 1460 5190 1500
-rect 5240 1280 5280 1320
+rect 5060 1280 5100 1320
 << metal2 >>
 rect 2050 1500 2170 1540
 rect 2050 1460 2090 1500
@@ -734,16 +678,16 @@ rect 330 1280 340 1320
 rect 380 1280 800 1320
 rect 840 1280 850 1320
 rect 330 1270 850 1280
-rect 1720 1320 2590 1330
+rect 1720 1320 2410 1330
 rect 1720 1280 1730 1320
-rect 1770 1280 2540 1320
-rect 2580 1280 2590 1320
-rect 1720 1270 2590 1280
-rect 4420 1320 5290 1330
+rect 1770 1280 2360 1320
+rect 2400 1280 2410 1320
+rect 1720 1270 2410 1280
+rect 4420 1320 5110 1330
 rect 4420 1280 4430 1320
-rect 4470 1280 5240 1320
-rect 5280 1280 5290 1320
-rect 4420 1270 5290 1280
+rect 4470 1280 5060 1320
+rect 5100 1280 5110 1320
+rect 4420 1270 5110 1280
 rect 210 1190 330 1220
 rect 210 1180 3550 1190
 rect 210 1140 250 1180

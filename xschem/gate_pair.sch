@@ -7,8 +7,8 @@ E {}
 T {input inverter} -60 -140 0 0 0.3 0.3 {}
 T {side 0 gate} 180 -140 0 0 0.3 0.3 {}
 T {side 0 drivers} 1140 -140 0 0 0.3 0.3 {}
-T {side 1 gate} 2340 -140 0 0 0.3 0.3 {}
-T {side 1 drivers} 3300 -140 0 0 0.3 0.3 {}
+T {side 1 gate} 1860 -140 0 0 0.3 0.3 {}
+T {side 1 drivers} 2820 -140 0 0 0.3 0.3 {}
 N 20 180 20 210 {lab=qb}
 N -60 240 -20 240 {lab=Q}
 N 20 270 20 300 {lab=VSS}
@@ -65,102 +65,70 @@ N 1460 -60 1460 -30 {lab=VIN}
 N 1380 0 1420 0 {lab=y0}
 N 1460 30 1460 60 {lab=GN0}
 N 1460 0 1500 0 {lab=VIN}
-N 1700 180 1700 210 {lab=GN0}
-N 1620 240 1660 240 {lab=y0}
+N 1700 180 1700 210 {lab=GP0}
+N 1620 240 1660 240 {lab=g0}
 N 1700 270 1700 300 {lab=VSS}
 N 1700 240 1740 240 {lab=VSS}
 N 1700 -60 1700 -30 {lab=VIN}
-N 1620 0 1660 0 {lab=y0}
-N 1700 30 1700 60 {lab=GN0}
+N 1620 0 1660 0 {lab=g0}
+N 1700 30 1700 60 {lab=GP0}
 N 1700 0 1740 0 {lab=VIN}
-N 1940 180 1940 210 {lab=GP0}
-N 1860 240 1900 240 {lab=g0}
-N 1940 270 1940 300 {lab=VSS}
+N 1940 180 1940 210 {lab=y1}
+N 1860 240 1900 240 {lab=Q}
+N 1940 270 1940 300 {lab=a1}
 N 1940 240 1980 240 {lab=VSS}
 N 1940 -60 1940 -30 {lab=VIN}
-N 1860 0 1900 0 {lab=g0}
-N 1940 30 1940 60 {lab=GP0}
+N 1860 0 1900 0 {lab=Q}
+N 1940 30 1940 60 {lab=y1}
 N 1940 0 1980 0 {lab=VIN}
-N 2180 180 2180 210 {lab=GP0}
-N 2100 240 2140 240 {lab=g0}
-N 2180 270 2180 300 {lab=VSS}
+N 2180 180 2180 210 {lab=a1}
+N 2100 240 2140 240 {lab=RUN}
+N 2180 270 2180 300 {lab=c1}
 N 2180 240 2220 240 {lab=VSS}
 N 2180 -60 2180 -30 {lab=VIN}
-N 2100 0 2140 0 {lab=g0}
-N 2180 30 2180 60 {lab=GP0}
+N 2100 0 2140 0 {lab=RUN}
+N 2180 30 2180 60 {lab=y1}
 N 2180 0 2220 0 {lab=VIN}
-N 2420 180 2420 210 {lab=y1}
-N 2340 240 2380 240 {lab=Q}
-N 2420 270 2420 300 {lab=a1}
+N 2420 180 2420 210 {lab=c1}
+N 2340 240 2380 240 {lab=BN}
+N 2420 270 2420 300 {lab=VSS}
 N 2420 240 2460 240 {lab=VSS}
 N 2420 -60 2420 -30 {lab=VIN}
-N 2340 0 2380 0 {lab=Q}
-N 2420 30 2420 60 {lab=y1}
+N 2340 0 2380 0 {lab=BN}
+N 2420 30 2420 60 {lab=b1}
 N 2420 0 2460 0 {lab=VIN}
-N 2660 180 2660 210 {lab=a1}
-N 2580 240 2620 240 {lab=RUN}
-N 2660 270 2660 300 {lab=c1}
+N 2660 180 2660 210 {lab=c1}
+N 2580 240 2620 240 {lab=g1}
+N 2660 270 2660 300 {lab=VSS}
 N 2660 240 2700 240 {lab=VSS}
-N 2660 -60 2660 -30 {lab=VIN}
-N 2580 0 2620 0 {lab=RUN}
+N 2660 -60 2660 -30 {lab=b1}
+N 2580 0 2620 0 {lab=g1}
 N 2660 30 2660 60 {lab=y1}
 N 2660 0 2700 0 {lab=VIN}
-N 2900 180 2900 210 {lab=c1}
-N 2820 240 2860 240 {lab=BN}
+N 2900 180 2900 210 {lab=g1}
+N 2820 240 2860 240 {lab=y1}
 N 2900 270 2900 300 {lab=VSS}
 N 2900 240 2940 240 {lab=VSS}
 N 2900 -60 2900 -30 {lab=VIN}
-N 2820 0 2860 0 {lab=BN}
-N 2900 30 2900 60 {lab=b1}
+N 2820 0 2860 0 {lab=y1}
+N 2900 30 2900 60 {lab=g1}
 N 2900 0 2940 0 {lab=VIN}
-N 3140 180 3140 210 {lab=c1}
-N 3060 240 3100 240 {lab=g1}
+N 3140 180 3140 210 {lab=GN1}
+N 3060 240 3100 240 {lab=y1}
 N 3140 270 3140 300 {lab=VSS}
 N 3140 240 3180 240 {lab=VSS}
-N 3140 -60 3140 -30 {lab=b1}
-N 3060 0 3100 0 {lab=g1}
-N 3140 30 3140 60 {lab=y1}
+N 3140 -60 3140 -30 {lab=VIN}
+N 3060 0 3100 0 {lab=y1}
+N 3140 30 3140 60 {lab=GN1}
 N 3140 0 3180 0 {lab=VIN}
-N 3380 180 3380 210 {lab=g1}
-N 3300 240 3340 240 {lab=y1}
+N 3380 180 3380 210 {lab=GP1}
+N 3300 240 3340 240 {lab=g1}
 N 3380 270 3380 300 {lab=VSS}
 N 3380 240 3420 240 {lab=VSS}
 N 3380 -60 3380 -30 {lab=VIN}
-N 3300 0 3340 0 {lab=y1}
-N 3380 30 3380 60 {lab=g1}
+N 3300 0 3340 0 {lab=g1}
+N 3380 30 3380 60 {lab=GP1}
 N 3380 0 3420 0 {lab=VIN}
-N 3620 180 3620 210 {lab=GN1}
-N 3540 240 3580 240 {lab=y1}
-N 3620 270 3620 300 {lab=VSS}
-N 3620 240 3660 240 {lab=VSS}
-N 3620 -60 3620 -30 {lab=VIN}
-N 3540 0 3580 0 {lab=y1}
-N 3620 30 3620 60 {lab=GN1}
-N 3620 0 3660 0 {lab=VIN}
-N 3860 180 3860 210 {lab=GN1}
-N 3780 240 3820 240 {lab=y1}
-N 3860 270 3860 300 {lab=VSS}
-N 3860 240 3900 240 {lab=VSS}
-N 3860 -60 3860 -30 {lab=VIN}
-N 3780 0 3820 0 {lab=y1}
-N 3860 30 3860 60 {lab=GN1}
-N 3860 0 3900 0 {lab=VIN}
-N 4100 180 4100 210 {lab=GP1}
-N 4020 240 4060 240 {lab=g1}
-N 4100 270 4100 300 {lab=VSS}
-N 4100 240 4140 240 {lab=VSS}
-N 4100 -60 4100 -30 {lab=VIN}
-N 4020 0 4060 0 {lab=g1}
-N 4100 30 4100 60 {lab=GP1}
-N 4100 0 4140 0 {lab=VIN}
-N 4340 180 4340 210 {lab=GP1}
-N 4260 240 4300 240 {lab=g1}
-N 4340 270 4340 300 {lab=VSS}
-N 4340 240 4380 240 {lab=VSS}
-N 4340 -60 4340 -30 {lab=VIN}
-N 4260 0 4300 0 {lab=g1}
-N 4340 30 4340 60 {lab=GP1}
-N 4340 0 4380 0 {lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 240 0 0 {name=M1
 l=0.45u
 w=1u
@@ -211,7 +179,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 240 0 0 {name=M7
 l=0.45u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -219,7 +187,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=M8
 l=0.45u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -299,7 +267,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 0 0 0 {name=M18
 l=0.45u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -315,7 +283,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 2160 0 0 0 {name=M20
 l=0.45u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -323,7 +291,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 240 0 0 {name=M21
 l=0.45u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -331,7 +299,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=M22
 l=0.45u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -363,7 +331,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 2880 0 0 0 {name=M26
 l=0.45u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -379,7 +347,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 3120 0 0 0 {name=M28
 l=0.45u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -394,70 +362,6 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 3360 0 0 0 {name=M30
-l=0.45u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 240 0 0 {name=M31
-l=0.45u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 0 0 0 {name=M32
-l=0.45u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3840 240 0 0 {name=M33
-l=0.45u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3840 0 0 0 {name=M34
-l=0.45u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4080 240 0 0 {name=M35
-l=0.45u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4080 0 0 0 {name=M36
-l=0.45u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4320 240 0 0 {name=M37
-l=0.45u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4320 0 0 0 {name=M38
 l=0.45u
 w=4u
 ng=1
@@ -521,102 +425,70 @@ C {lab_pin.sym} 1460 -60 0 0 {name=l53 lab=VIN}
 C {lab_pin.sym} 1380 0 0 0 {name=l54 lab=y0}
 C {lab_pin.sym} 1460 60 0 0 {name=l55 lab=GN0}
 C {lab_pin.sym} 1500 0 0 1 {name=l56 lab=VIN}
-C {lab_pin.sym} 1700 180 0 0 {name=l57 lab=GN0}
-C {lab_pin.sym} 1620 240 0 0 {name=l58 lab=y0}
+C {lab_pin.sym} 1700 180 0 0 {name=l57 lab=GP0}
+C {lab_pin.sym} 1620 240 0 0 {name=l58 lab=g0}
 C {lab_pin.sym} 1700 300 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 1740 240 0 1 {name=l60 lab=VSS}
 C {lab_pin.sym} 1700 -60 0 0 {name=l61 lab=VIN}
-C {lab_pin.sym} 1620 0 0 0 {name=l62 lab=y0}
-C {lab_pin.sym} 1700 60 0 0 {name=l63 lab=GN0}
+C {lab_pin.sym} 1620 0 0 0 {name=l62 lab=g0}
+C {lab_pin.sym} 1700 60 0 0 {name=l63 lab=GP0}
 C {lab_pin.sym} 1740 0 0 1 {name=l64 lab=VIN}
-C {lab_pin.sym} 1940 180 0 0 {name=l65 lab=GP0}
-C {lab_pin.sym} 1860 240 0 0 {name=l66 lab=g0}
-C {lab_pin.sym} 1940 300 0 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 1940 180 0 0 {name=l65 lab=y1}
+C {lab_pin.sym} 1860 240 0 0 {name=l66 lab=Q}
+C {lab_pin.sym} 1940 300 0 0 {name=l67 lab=a1}
 C {lab_pin.sym} 1980 240 0 1 {name=l68 lab=VSS}
 C {lab_pin.sym} 1940 -60 0 0 {name=l69 lab=VIN}
-C {lab_pin.sym} 1860 0 0 0 {name=l70 lab=g0}
-C {lab_pin.sym} 1940 60 0 0 {name=l71 lab=GP0}
+C {lab_pin.sym} 1860 0 0 0 {name=l70 lab=Q}
+C {lab_pin.sym} 1940 60 0 0 {name=l71 lab=y1}
 C {lab_pin.sym} 1980 0 0 1 {name=l72 lab=VIN}
-C {lab_pin.sym} 2180 180 0 0 {name=l73 lab=GP0}
-C {lab_pin.sym} 2100 240 0 0 {name=l74 lab=g0}
-C {lab_pin.sym} 2180 300 0 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 2180 180 0 0 {name=l73 lab=a1}
+C {lab_pin.sym} 2100 240 0 0 {name=l74 lab=RUN}
+C {lab_pin.sym} 2180 300 0 0 {name=l75 lab=c1}
 C {lab_pin.sym} 2220 240 0 1 {name=l76 lab=VSS}
 C {lab_pin.sym} 2180 -60 0 0 {name=l77 lab=VIN}
-C {lab_pin.sym} 2100 0 0 0 {name=l78 lab=g0}
-C {lab_pin.sym} 2180 60 0 0 {name=l79 lab=GP0}
+C {lab_pin.sym} 2100 0 0 0 {name=l78 lab=RUN}
+C {lab_pin.sym} 2180 60 0 0 {name=l79 lab=y1}
 C {lab_pin.sym} 2220 0 0 1 {name=l80 lab=VIN}
-C {lab_pin.sym} 2420 180 0 0 {name=l81 lab=y1}
-C {lab_pin.sym} 2340 240 0 0 {name=l82 lab=Q}
-C {lab_pin.sym} 2420 300 0 0 {name=l83 lab=a1}
+C {lab_pin.sym} 2420 180 0 0 {name=l81 lab=c1}
+C {lab_pin.sym} 2340 240 0 0 {name=l82 lab=BN}
+C {lab_pin.sym} 2420 300 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 2460 240 0 1 {name=l84 lab=VSS}
 C {lab_pin.sym} 2420 -60 0 0 {name=l85 lab=VIN}
-C {lab_pin.sym} 2340 0 0 0 {name=l86 lab=Q}
-C {lab_pin.sym} 2420 60 0 0 {name=l87 lab=y1}
+C {lab_pin.sym} 2340 0 0 0 {name=l86 lab=BN}
+C {lab_pin.sym} 2420 60 0 0 {name=l87 lab=b1}
 C {lab_pin.sym} 2460 0 0 1 {name=l88 lab=VIN}
-C {lab_pin.sym} 2660 180 0 0 {name=l89 lab=a1}
-C {lab_pin.sym} 2580 240 0 0 {name=l90 lab=RUN}
-C {lab_pin.sym} 2660 300 0 0 {name=l91 lab=c1}
+C {lab_pin.sym} 2660 180 0 0 {name=l89 lab=c1}
+C {lab_pin.sym} 2580 240 0 0 {name=l90 lab=g1}
+C {lab_pin.sym} 2660 300 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 2700 240 0 1 {name=l92 lab=VSS}
-C {lab_pin.sym} 2660 -60 0 0 {name=l93 lab=VIN}
-C {lab_pin.sym} 2580 0 0 0 {name=l94 lab=RUN}
+C {lab_pin.sym} 2660 -60 0 0 {name=l93 lab=b1}
+C {lab_pin.sym} 2580 0 0 0 {name=l94 lab=g1}
 C {lab_pin.sym} 2660 60 0 0 {name=l95 lab=y1}
 C {lab_pin.sym} 2700 0 0 1 {name=l96 lab=VIN}
-C {lab_pin.sym} 2900 180 0 0 {name=l97 lab=c1}
-C {lab_pin.sym} 2820 240 0 0 {name=l98 lab=BN}
+C {lab_pin.sym} 2900 180 0 0 {name=l97 lab=g1}
+C {lab_pin.sym} 2820 240 0 0 {name=l98 lab=y1}
 C {lab_pin.sym} 2900 300 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 2940 240 0 1 {name=l100 lab=VSS}
 C {lab_pin.sym} 2900 -60 0 0 {name=l101 lab=VIN}
-C {lab_pin.sym} 2820 0 0 0 {name=l102 lab=BN}
-C {lab_pin.sym} 2900 60 0 0 {name=l103 lab=b1}
+C {lab_pin.sym} 2820 0 0 0 {name=l102 lab=y1}
+C {lab_pin.sym} 2900 60 0 0 {name=l103 lab=g1}
 C {lab_pin.sym} 2940 0 0 1 {name=l104 lab=VIN}
-C {lab_pin.sym} 3140 180 0 0 {name=l105 lab=c1}
-C {lab_pin.sym} 3060 240 0 0 {name=l106 lab=g1}
+C {lab_pin.sym} 3140 180 0 0 {name=l105 lab=GN1}
+C {lab_pin.sym} 3060 240 0 0 {name=l106 lab=y1}
 C {lab_pin.sym} 3140 300 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 3180 240 0 1 {name=l108 lab=VSS}
-C {lab_pin.sym} 3140 -60 0 0 {name=l109 lab=b1}
-C {lab_pin.sym} 3060 0 0 0 {name=l110 lab=g1}
-C {lab_pin.sym} 3140 60 0 0 {name=l111 lab=y1}
+C {lab_pin.sym} 3140 -60 0 0 {name=l109 lab=VIN}
+C {lab_pin.sym} 3060 0 0 0 {name=l110 lab=y1}
+C {lab_pin.sym} 3140 60 0 0 {name=l111 lab=GN1}
 C {lab_pin.sym} 3180 0 0 1 {name=l112 lab=VIN}
-C {lab_pin.sym} 3380 180 0 0 {name=l113 lab=g1}
-C {lab_pin.sym} 3300 240 0 0 {name=l114 lab=y1}
+C {lab_pin.sym} 3380 180 0 0 {name=l113 lab=GP1}
+C {lab_pin.sym} 3300 240 0 0 {name=l114 lab=g1}
 C {lab_pin.sym} 3380 300 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 3420 240 0 1 {name=l116 lab=VSS}
 C {lab_pin.sym} 3380 -60 0 0 {name=l117 lab=VIN}
-C {lab_pin.sym} 3300 0 0 0 {name=l118 lab=y1}
-C {lab_pin.sym} 3380 60 0 0 {name=l119 lab=g1}
+C {lab_pin.sym} 3300 0 0 0 {name=l118 lab=g1}
+C {lab_pin.sym} 3380 60 0 0 {name=l119 lab=GP1}
 C {lab_pin.sym} 3420 0 0 1 {name=l120 lab=VIN}
-C {lab_pin.sym} 3620 180 0 0 {name=l121 lab=GN1}
-C {lab_pin.sym} 3540 240 0 0 {name=l122 lab=y1}
-C {lab_pin.sym} 3620 300 0 0 {name=l123 lab=VSS}
-C {lab_pin.sym} 3660 240 0 1 {name=l124 lab=VSS}
-C {lab_pin.sym} 3620 -60 0 0 {name=l125 lab=VIN}
-C {lab_pin.sym} 3540 0 0 0 {name=l126 lab=y1}
-C {lab_pin.sym} 3620 60 0 0 {name=l127 lab=GN1}
-C {lab_pin.sym} 3660 0 0 1 {name=l128 lab=VIN}
-C {lab_pin.sym} 3860 180 0 0 {name=l129 lab=GN1}
-C {lab_pin.sym} 3780 240 0 0 {name=l130 lab=y1}
-C {lab_pin.sym} 3860 300 0 0 {name=l131 lab=VSS}
-C {lab_pin.sym} 3900 240 0 1 {name=l132 lab=VSS}
-C {lab_pin.sym} 3860 -60 0 0 {name=l133 lab=VIN}
-C {lab_pin.sym} 3780 0 0 0 {name=l134 lab=y1}
-C {lab_pin.sym} 3860 60 0 0 {name=l135 lab=GN1}
-C {lab_pin.sym} 3900 0 0 1 {name=l136 lab=VIN}
-C {lab_pin.sym} 4100 180 0 0 {name=l137 lab=GP1}
-C {lab_pin.sym} 4020 240 0 0 {name=l138 lab=g1}
-C {lab_pin.sym} 4100 300 0 0 {name=l139 lab=VSS}
-C {lab_pin.sym} 4140 240 0 1 {name=l140 lab=VSS}
-C {lab_pin.sym} 4100 -60 0 0 {name=l141 lab=VIN}
-C {lab_pin.sym} 4020 0 0 0 {name=l142 lab=g1}
-C {lab_pin.sym} 4100 60 0 0 {name=l143 lab=GP1}
-C {lab_pin.sym} 4140 0 0 1 {name=l144 lab=VIN}
-C {lab_pin.sym} 4340 180 0 0 {name=l145 lab=GP1}
-C {lab_pin.sym} 4260 240 0 0 {name=l146 lab=g1}
-C {lab_pin.sym} 4340 300 0 0 {name=l147 lab=VSS}
-C {lab_pin.sym} 4380 240 0 1 {name=l148 lab=VSS}
-C {lab_pin.sym} 4340 -60 0 0 {name=l149 lab=VIN}
-C {lab_pin.sym} 4260 0 0 0 {name=l150 lab=g1}
-C {lab_pin.sym} 4340 60 0 0 {name=l151 lab=GP1}
-C {lab_pin.sym} 4380 0 0 1 {name=l152 lab=VIN}
 C {iopin.sym} -240 -140 0 0 {name=p1 lab=Q sim_pinnumber=1}
 C {iopin.sym} -240 -100 0 0 {name=p2 lab=RUN sim_pinnumber=2}
 C {iopin.sym} -240 -60 0 0 {name=p3 lab=BN sim_pinnumber=3}
