@@ -25,9 +25,13 @@ meekap::lshift ls12to33 -dir build/mag
 meekap::lshift ls_control -bits 9 -dir build/mag
 meekap::register_row select_reg -bits 8 -dir build/mag
 
+# the control strip: the nine shifters, the register, the non-overlap
+# generator and the drivers of the fourteen switches
+meekap::control_strip control_strip -dir build/mag
+
 # the ringed cells as GDS, for the ring-continuity check
 file mkdir build/gds
-foreach cell {sw_n sw_p tg tg_40_80 cap_default_ring ls12to33 ls_control select_reg} {
+foreach cell {sw_n sw_p tg tg_40_80 cap_default_ring ls12to33 ls_control select_reg control_strip} {
     load $cell
     gds write build/gds/$cell.gds
 }
