@@ -6,8 +6,10 @@ vss vss 0 0
 
 * the default charge tolerance of 10 fC is about the whole charge of a small
 * node of the extracted leaves, so a step could cross a latch edge unchecked
-* and a Newton iterate reach a bias where the PSP model returns NaN
-.option chgtol=1e-16 klu
+* and a Newton iterate reach a bias where the PSP model returns NaN. With the
+* gate pairs in the circuit, 1e-16 C stopped 8 of 90 samples on such a NaN
+* and 1e-17 C one, so this deck takes 1e-18 C
+.option chgtol=1e-18 klu
 
 * the datasheet's setup and hold times of the selects against STEP, both
 * taken between the starts of 0.5 ns edges at the pins, and the rising edges
@@ -111,5 +113,12 @@ end
 let blank_min_ns = narrowest*1e9
 let blank_max_ns = widest*1e9
 print blank_min_ns blank_max_ns
+
+* the register clock lags the level-shifted STEP by the four inverters of
+* nog, which benches/setup_hold.sp leaves out
+meas tran step_shifted when v(xstrip.step_hv)=$&half rise=3
+meas tran register_clock when v(xstrip.clk)=$&half rise=3
+let clock_lag_ns = (register_clock - step_shifted)*1e9
+print clock_lag_ns
 .endc
 .end
