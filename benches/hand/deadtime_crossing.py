@@ -18,11 +18,13 @@ def read_wave(path):
 # first time after start at which wave passes level going the given way
 def first_crossing(time, wave, level, upward, start):
     for i in range(1, len(time)):
-        if time[i - 1] <= start:
+        if time[i] <= start:
             continue
         below_before, below_after = wave[i - 1] < level, wave[i] < level
         if (upward and below_before and not below_after) or (not upward and not below_before and below_after):
-            return time[i - 1] + (level - wave[i - 1]) * (time[i] - time[i - 1]) / (wave[i] - wave[i - 1])
+            at = time[i - 1] + (level - wave[i - 1]) * (time[i] - time[i - 1]) / (wave[i] - wave[i - 1])
+            if at > start:
+                return at
     raise ValueError(f"no crossing of {level} after {start}")
 
 
