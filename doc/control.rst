@@ -48,6 +48,26 @@ above Metal2.
        nmos 1/0.45 um, pmos 2/0.4 um). CLR is active high. It drives the
        output NOR at once and clears the master through a NAND, so Q stays
        low after CLR falls with CLK high, until the next rising edge.
+   * - nog
+     - 31.0 x 14.0
+     - STEP, CLK, BN, VIN, VSS
+     - Non-overlap generator (21 MOS, all L = 0.45 um, and two rppd). STEP
+       is buffered by two inverters into st and by four into CLK (nmos
+       2 um, pmos 4 um at the output), the register clock. An inverter
+       drives two rppd of 0.5/20 um in series into node x, which carries an
+       hv nmos capacitor of 5/8 um. Two inverters square x, and a NAND of st
+       and the squared x (nmos and pmos 4 um) gives BN, low from each rising
+       edge of STEP until x has fallen through the inverter threshold.
+   * - gate_pair
+     - 30.0 x 14.0
+     - Q, RUN, BN, GN0, GP0, GN1, GP1, VIN, VSS
+     - Gating and drivers of the two switches of one changeover pair (30
+       devices, all L = 0.45 um). Side 1 takes Q and side 0 takes Q through
+       an inverter. Each side has a complex gate with feedback that sets its
+       state g = S AND RUN AND (BN OR g), an inverter for g (nmos 2 um, pmos
+       4 um) and two output inverters (nmos 2 um, pmos 4 um), one for GN = g
+       and one for GP = NOT g. The BN devices are 1 um, the other devices of
+       the gate 2 um.
 
 The weak cross-coupled pmos let the pull-downs, driven by only VDDL, flip the
 latch at 1.08 V with slow devices at 125 C. The shifter still switches at
@@ -62,7 +82,8 @@ row, joined to the VSS rail at both ends. ``meekap::register_row NAME ?-bits
 N? ?-dir DIR?`` does the same with N dffr_hv (default 8) and joins their CLK
 and CLR pins, each on a Metal4 line fed from every flip-flop's pad by a Metal3
 stub. A bad name, a count below one, an unknown option or a missing value is
-refused as in ``meekap::switch``.
+refused as in ``meekap::switch``. ``meekap::control_strip NAME ?-dir DIR?``
+builds the control strip described below.
 
 .. list-table::
    :header-rows: 1
@@ -326,7 +347,8 @@ Simulation setting
 
 Every bench that holds the extracted control leaves uses trapezoidal
 integration, a largest step of 2 ns, the KLU solver and a charge tolerance
-(``chgtol``) of 1e-16 C. The settings are written in each deck.
+(``chgtol``) of 1e-16 C, except benches/deadtime.sp, which takes 1e-18 C
+for the reason given with it. The settings are written in each deck.
 
 ngspice's default charge tolerance of 1e-14 C is about the whole charge of a
 small node of the extracted leaves (a few femtofarads at 3.3 V), so the
@@ -467,3 +489,224 @@ largest step. In 78 ns select_check makes 936 time points and 3,807
 iterations with Gear and 0.1 ns, and 978 and 4,889 now (tt sample 1). A larger largest step helps only the benches with long
 quiet spans (benches/lshift.sp, and the 2 us run at 12 to 17 s of one core
 per simulated microsecond).
+
+Control strip
+-------------
+
+``meekap::control_strip`` places the control leaves in three rows, each in
+a substrate ring of its own. The bottom row holds the seven gate_pair cells
+(A0, L1, H1, L2, H2, L3, H3 from the left), the middle row nog and the eight
+dffr_hv of the register, and the top row the nine lshift channels, placed so
+that each OUT pad of a select lies over the D pad that it feeds. Signals run
+on Metal3 up and down from the Metal2 pads and on Metal4 across two routing
+channels between the rows. The proc orders the tracks of a channel so that
+a wire from below never meets one from above, and it refuses a layout in
+which two wires of different nets would come closer than 0.3 um. VSS and
+VIN run on two Metal3 straps left of the rings, fed to the rails of every
+row by Metal2 jumpers. build.tcl builds the strip as control_strip, 216 by
+69 um, which signoff checks with drc, lvs and pex like the other cells, and
+xschem/control_strip.sch is its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Port
+     - Function
+   * - STEP, A0, L1, H1, L2, H2, L3, H3, SOFT
+     - Host inputs at VDDL, through the level shifters
+   * - CLR
+     - Clears the register, active high, at VIN
+   * - RUN
+     - Active high at VIN. When low, every gate is held off
+   * - GN_A0_LOW, GP_A0_HIGH
+     - Gates of the A0 pair's nmos switch to VSS (on at A0 = 0) and pmos
+       switch to VIN (on at A0 = 1)
+   * - GN_x_B, GP_x_B, GN_x_T, GP_x_T
+     - Gates of the transmission gates of pair x (L1 to H3) to the bottom
+       plate (on at 0) and the top plate (on at 1)
+   * - SOFTQ
+     - Registered SOFT
+   * - VDDL, VIN, VSS
+     - Supplies
+
+The register takes STEP through the four inverters of nog, so its clock
+comes 0.3 to 0.5 ns after the level-shifted STEP on which benches/setup_hold.sp
+clocks dffr_hv. The search figures of that bench are therefore those of the
+shifters and the flip-flop alone, and on the strip the hold time at the pins
+is longer and the setup time shorter by that delay. The datasheet's 3 ns
+and 1 ns leave room for it, and the dead-time bench below holds the strip's
+registered code with the selects at both limits.
+
+The power-on reset, the VDDL monitor and the STEP watchdog are not built
+yet. Until they are, CLR and RUN are inputs of the strip, and the benches
+drive them.
+
+Non-overlap and dead time
+-------------------------
+
+Each rising edge of STEP starts one blanking pulse for the whole macro. BN
+falls three gate delays after STEP and rises again when the rppd and
+capacitor node x of nog has fallen through the threshold of the inverter
+that reads it. For each switch the gate pair keeps the state g = S AND RUN
+AND (BN OR g), where S is the registered select for the switch that is on
+at 1 and its inverse for the switch that is on at 0. A switch whose select
+turns off opens at once, one that turns on waits for BN to rise, and one
+that stays on holds itself through the pulse. The register clock lags BN by
+one more gate delay than BN's own path, so BN is low before any register
+output moves.
+
+Every driver is one inverter of nmos 2 um and pmos 4 um. They were sized on
+the schematic models (pre_layout=1), whose gate charge is about a fifth above
+the extracted one. The largest 10 to 90% edges of the dead-time bench,
+extracted, nominal devices:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Gate, rising / falling (ns)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - sw_n and sw_p gates
+     - 0.334 / 0.269
+     - 0.473 / 0.358
+     - 0.255 / 0.222
+   * - tg gates (GN, GP)
+     - 0.337 / 0.276
+     - 0.480 / 0.362
+     - 0.261 / 0.223
+   * - tg_40_80 gates (GN, GP)
+     - 0.640 / 0.491
+     - 0.906 / 0.647
+     - 0.492 / 0.403
+
+benches/deadtime.sp runs the extracted control_strip with the fourteen
+switches as load, each as kit devices of its size with its channel on the
+rail where its gate takes the most charge. After a clear, five rising edges
+of STEP at 10 MHz load the codes 0000101, 1111010, 0010000, 1100000 and
+0010000 (A0 L1 H1 L2 H2 L3 H3). The first is a load from the clear, the
+second the last code of ratio 5 (from a code of ratio 3, which no sequence
+plays but which raises H2 and H3), the third the change to ratio 4, and the
+last two one code-4 frame. Every gate turns off and on at least once. The
+selects change at the setup limit (3 ns) before the first, third and fifth
+edge and at the hold limit (1 ns) after the first and third, so H2 and H3
+are valid for the first edge only from 3 ns before to 1 ns after it.
+
+benches/deadtime.py reads the waveforms of the 26 gates. At each edge it
+takes the code that the host presented and, for every gate, its level at the
+edge and at the next edge (or at the end of the run). A gate must sit within
+10% of VIN of one of its levels at both instants. The gap of a step runs from
+the last off-going gate reaching 10% of VIN from its off level to the first
+on-going gate leaving it. A gate that stays off but leaves that band counts as
+an on-going one. The figure dead_min_ns is the least gap over the steps,
+dead_step the step where it occurs, and code_ok is 1 when every gate ends
+every step on the level of the host's code. A missing or unreadable
+waveform, a count of STEP edges other than five, a run that ends less than
+40 ns after the last edge or a gate between its levels prints no figure and
+fails the run. tests/test_deadtime.py holds the script to waveforms written
+by the test: a known gap, a gap of 0 (which fails the row) and one 3 ps
+above the limit, an overlap, unequal gaps in both orders, a glitch of a gate
+that stays off, a gate left in its old state, and twelve broken inputs.
+
+The rows dead_time (locked, at least 0.001 ns) and deadtime_code hold
+every corner and sample. Figures of ``signoff sim signoff/meekap.toml
+deadtime`` on the extracted strip, 30 samples at each corner, with the deck
+as committed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Least dead time (ns), over samples
+     - 2.514
+     - 1.714
+     - 2.547
+   * - Step of the least gap
+     - 1
+     - 1
+     - 1
+   * - Blanking pulse width (ns), least to greatest
+     - 3.973 to 4.121
+     - 3.778 to 3.900
+     - 3.659 to 3.798
+   * - Register clock after the shifted STEP (ns)
+     - 0.413 to 0.424
+     - 0.569 to 0.584
+     - 0.321 to 0.329
+   * - Charge from VIN per code-4 frame (pC)
+     - 12.35 to 12.44
+     - 11.88 to 11.95
+     - 13.04 to 13.18
+
+In every sample the least gap falls at step 1 or 2, where the most gates
+change at once. The charge per frame is that of the whole strip with its
+switch loads, which the efficiency row will count. At a 10 MHz step clock
+12.4 pC per frame of two steps is 62 uA from VIN at tt. Of it about 2 pC
+go to the gates of the six switches that cycle in the frame (the qgate rows
+give 0.2 to 0.5 pC per on-off cycle and switch), and the rest for the drivers, the blanking line,
+the register and the capacitor of nog. The efficiency budget of the plan
+does not yet hold this figure.
+
+As a hand check of the blanking width at tt, the two rppd of 0.5/20 um give
+2 x 260 ohm x 20/0.506 plus their heads, about 20.8 kohm. The capacitor's
+gate capacitance is 174 fF at 1.65 V (a small-signal run of the schematic
+model), and the inverter that reads x and the wiring add about 15 fF, so R C
+is about 3.97 ns. That inverter switches at 1.49 V (a DC sweep), so x takes
+R C ln(3.3/1.49) = 3.16 ns to reach it, and four gate delays of about 0.15 ns
+bring the estimate to 3.8 ns, against 4.03 ns from the bench on nominal
+devices.
+
+benches/hand/deadtime_crossing.py reads step 4 (0010000 to 1100000) a
+second way, with the off-going and on-going gates listed by hand and a plain
+first crossing of each threshold after the fourth edge of STEP.
+tests/test_deadtime_hand.py runs the bench at tt on nominal devices and holds
+the two readings within 5 ps, against gate edges of 0.2 to 0.9 ns that a
+swapped edge or sense would add or take away.
+
+Crossings outside CI were run once on nominal devices with ``signoff sim
+signoff/meekap.toml deadtime --corner CASE --samples 0`` in a copy of the
+project whose corner list held these cases, with the deck as committed but a
+charge tolerance of 1e-16 C and a largest step of 2 ns. The copy is not
+kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Case
+     - Least dead time (ns)
+     - Step
+     - Blanking width (ns)
+   * - ss, -40 C, bcs passives, VIN 3.0 V, VDDL 1.08 V
+     - 2.073
+     - 2
+     - 3.701 to 3.718
+   * - ff, 125 C, bcs passives, VIN 3.0 V, VDDL 1.32 V
+     - 2.250
+     - 1
+     - 3.938 to 3.962
+   * - ff, -40 C, wcs passives, VIN 3.3 V, VDDL 1.32 V
+     - 2.420
+     - 5
+     - 4.336 to 4.462
+   * - ss, 125 C, wcs passives, VIN 3.3 V, VDDL 1.08 V
+     - 2.421
+     - 1
+     - 4.467 to 4.475
+
+Every crossing registered the right code at every step.
+
+The deck uses the setting of the other control benches with a charge
+tolerance of 1e-18 C instead of 1e-16 C. With 1e-16 C and a largest step of
+2 ns, 8 of the 90 samples stopped on a NaN in the Newton solution (at tt and
+ff_cold, each 4 to 5 ns after an edge of STEP, as BN rose), with a largest
+step of 1 ns another 8 of 90, and with 1e-17 C and 2 ns one (ff_cold sample
+22). With 1e-18 C and 2 ns all 90 ran. As in the long run, the stop is
+path-sensitive, so the CI run of every sample is what shows the setting to
+hold.

@@ -10,9 +10,10 @@ So far the switch and transmission-gate cells with their ron and qgate
 benches, ``meekap::exb`` with the host sequencer and the frame sources,
 ``meekap::size`` with the switch table, the 1:1 bench and the chain model,
 the capacitor arrays and rings with the caps bench and the
-ring-continuity check, and the level shifters and select register with their
-setup and hold benches and the 2 us run of both are built. Where the covering
-part does not exist yet, the tables say so.
+ring-continuity check, the level shifters and select register with their
+setup and hold benches and the 2 us run of both, and the control strip with
+its non-overlap generator, gate drivers and dead-time bench are built. Where
+the covering part does not exist yet, the tables say so.
 
 First review
 ------------
@@ -46,8 +47,10 @@ These findings come from Design review of the exb3 plan.
      - The selects are registered on the level-shifted STEP. One non-overlap
        generator for the macro opens off-going switches at once and closes
        on-going ones after its blanking pulse.
-     - Not built yet: the dead-time bench with skewed selects on the extracted
-       control strip.
+     - benches/deadtime.sp on the extracted control strip, with the selects at
+       the setup and hold limits, at every corner with 30 samples: the rows
+       dead_time and deadtime_code (Control path, Non-overlap and dead
+       time).
    * - O2, B3
      - Adding the loop resistance on top of the coth terms counts it twice,
        which doubles the predicted output resistance and fails the 1:1
@@ -100,8 +103,11 @@ These findings come from Design review of the exb3 plan.
      - The bench runs the whole control strip with the fourteen switches as
        load, 30 samples at each corner. ss_hot has bcs resistors and
        capacitors.
-     - ss_hot with bcs passives is in the locked signoff corners. Not built
-       yet: the dead-time bench on the control strip.
+     - ss_hot with bcs passives is in the locked signoff corners.
+       benches/deadtime.sp runs the whole extracted control strip with the
+       fourteen switches as kit devices of their size, the A0 pair included,
+       at every corner with 30 samples. ss_hot gives the least dead time of
+       the three corners (Control path, Non-overlap and dead time).
    * - B1
      - Settling each bench from zero at seven codes and three corners, with the
        fault re-runs, takes well over the 60-minute CI limit.
@@ -226,9 +232,11 @@ names sections of meekap architecture.
        which the rows select_setup_* and select_hold_* hold. The own rows
        select_setup_hold_at_setup and select_setup_hold_at_hold drive all
        nine inputs through ls_control into select_reg exactly at those limits
-       and require the right code at every corner and sample. Not built yet:
-       the dead-time bench at both limits, listed under
-       ``meekap:spec:dead_time``.
+       and require the right code at every corner and sample. On the control
+       strip the register clock comes through nog, later than in those
+       benches, and benches/deadtime.sp drives the selects of the strip at
+       both limits and requires the host's code at every gate after each
+       step (row deadtime_code) at every corner and sample.
 
 Case 3 is right. The plan's Sign-off section takes one frame of settling to be
 enough, which is true only when the calculated start is exact. The start comes
