@@ -559,7 +559,8 @@ output moves.
 Every driver is one inverter of nmos 2 um and pmos 4 um. They were sized on
 the schematic models (pre_layout=1), whose gate charge is about a fifth above
 the extracted one. The largest 10 to 90% edges of the dead-time bench,
-extracted, nominal devices:
+extracted, nominal devices, from ``signoff sim signoff/meekap.toml deadtime
+--corner C --samples 0`` with the deck's earlier charge tolerance of 1e-16 C:
 
 .. list-table::
    :header-rows: 1
@@ -659,8 +660,9 @@ gate capacitance is 174 fF at 1.65 V (a small-signal run of the schematic
 model), and the inverter that reads x and the wiring add about 15 fF, so R C
 is about 3.97 ns. That inverter switches at 1.49 V (a DC sweep), so x takes
 R C ln(3.3/1.49) = 3.16 ns to reach it, and four gate delays of about 0.15 ns
-bring the estimate to 3.8 ns, against 4.03 ns from the bench on nominal
-devices.
+bring the estimate to 3.8 ns, against 4.06 to 4.08 ns over the five pulses
+of ``signoff sim signoff/meekap.toml deadtime --corner tt --samples 0`` with
+the deck as committed.
 
 benches/hand/deadtime_crossing.py reads step 4 (0010000 to 1100000) a
 second way, with the off-going and on-going gates listed by hand and a plain
