@@ -8,6 +8,7 @@ import sys
 PAIRS = ["a0", "l1", "h1", "l2", "h2", "l3", "h3"]
 ON_AT_ZERO = {"low", "b"}
 ON_AT_ONE = {"high", "t"}
+NEAR = 10e-9
 GATE = re.compile(r"^v\(g([np])_(a0|[lh][123])_(low|high|b|t)\)$")
 
 
@@ -106,7 +107,12 @@ def measure(waves, steps, after):
 
     results = []
     codes_right = True
+    # selects that change within NEAR of an edge were moved at the setup
+    # or hold limit, and each such step must load the code of the edge
+    limits = {"setup": {"rise": False, "fall": False, "right": True},
+              "hold": {"rise": False, "fall": False, "right": True}}
     for k, edge in enumerate(edges):
+        step_right = True
         end = edges[k + 1] if k + 1 < len(edges) else time[-1]
         code = [value_at(time, waves[f"v(in{bit + 1})"], edge) > vddl / 2 for bit in range(7)]
         latest_off, earliest_on = None, None
@@ -123,7 +129,7 @@ def measure(waves, steps, after):
             was_on = abs(before - on_level) < band
             is_on = abs(after - on_level) < band
             if is_on != (code[bit] == on_at_one):
-                codes_right = False
+                step_right = False
             # toward off is falling for an nmos gate and rising for a pmos gate
             leaving = crossings(time, wave, threshold, kind == "n", edge, end)
             reaching = crossings(time, wave, threshold, kind != "n", edge, end)
@@ -132,11 +138,20 @@ def measure(waves, steps, after):
                     latest_off = max(reaching[-1], latest_off if latest_off is not None else -math.inf)
             elif not was_on and leaving:
                 earliest_on = min(leaving[0], earliest_on if earliest_on is not None else math.inf)
+        codes_right = codes_right and step_right
+        for bit in range(7):
+            select = waves[f"v(in{bit + 1})"]
+            for name, start, end in (("setup", edge - NEAR, edge), ("hold", edge, edge + NEAR)):
+                for sense, rising in (("rise", True), ("fall", False)):
+                    if crossings(time, select, vddl / 2, rising, start, end):
+                        limits[name][sense] = True
+                        limits[name]["right"] = limits[name]["right"] and step_right
         gap = None
         if latest_off is not None and earliest_on is not None:
             gap = earliest_on - latest_off
         results.append((k + 1, gap))
-    return results, codes_right
+    limits_right = {name: found["rise"] and found["fall"] and found["right"] for name, found in limits.items()}
+    return results, codes_right, limits_right
 
 
 def main():
@@ -147,7 +162,7 @@ def main():
     options = parser.parse_args()
     path = options.waves or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "deadtime.txt")
     try:
-        results, codes_right = measure(read_waves(path), options.steps, options.after)
+        results, codes_right, limits_right = measure(read_waves(path), options.steps, options.after)
     except WaveError as error:
         print(f"deadtime: {error}", file=sys.stderr)
         return 1
@@ -161,6 +176,8 @@ def main():
     print(f"dead_step = {step}")
     print(f"dead_min_ns = {least * 1e9:.4f}")
     print(f"code_ok = {1 if codes_right else 0}")
+    print(f"select_setup_ok = {1 if limits_right['setup'] else 0}")
+    print(f"select_hold_ok = {1 if limits_right['hold'] else 0}")
     return 0
 
 

@@ -42,8 +42,10 @@ def ramp(t, start, low, high, width):
 # STEP from codes[0]; an off-going gate starts to move off[k] after its edge
 # and an on-going one on[k] after it, each in RAMP. A stuck gate keeps its
 # state at that step, a slow one moves over two periods, and a glitch lifts
-# an off gate a fifth of the way on for 0.2 ns
-def waves(codes, off, on, glitch=None, stuck=None, slow=None, end=None):
+# an off gate a fifth of the way on for 0.2 ns. The selects change 3 ns
+# before their edge, or 1 ns after it for each (step, bit) in late, whose
+# old value the strip keeps unless that step is in taken
+def waves(codes, off, on, glitch=None, stuck=None, slow=None, end=None, late=(), taken=()):
     edges = [FIRST + k * PERIOD for k in range(len(codes) - 1)]
     end = edges[-1] + PERIOD if end is None else end
     times = [round(k * 0.01, 2) for k in range(int(round(end / 0.01)) + 1)]
@@ -59,7 +61,7 @@ def waves(codes, off, on, glitch=None, stuck=None, slow=None, end=None):
     def select_level(t, bit):
         level = int(codes[0][bit])
         for k, edge in enumerate(edges):
-            if t >= edge - 3.0:
+            if t >= edge + (1.0 if (k, bit) in late else -3.0):
                 level = int(codes[k + 1][bit])
         return level * VDDL
 
@@ -68,7 +70,8 @@ def waves(codes, off, on, glitch=None, stuck=None, slow=None, end=None):
         state = (codes[0][bit] == "1") == on_at_one
         value = on_level if state else off_level
         for k, edge in enumerate(edges):
-            new = state if stuck == (name, k) else (codes[k + 1][bit] == "1") == on_at_one
+            loaded = codes[k][bit] if (k, bit) in late and k not in taken else codes[k + 1][bit]
+            new = state if stuck == (name, k) else (loaded == "1") == on_at_one
             width = 2 * PERIOD if slow == (name, k) else RAMP
             if t > edge and new != state:
                 start = edge + (on[k] if new else off[k])
@@ -99,7 +102,7 @@ def measure(tmp_path, text, steps=2):
         [sys.executable, str(SCRIPT), str(path), "--steps", str(steps), "--after", f"{AFTER}e-9"],
         capture_output=True, text=True, timeout=120,
     )
-    return result, printed(result.stdout, r"dead_min_ns|dead_step|code_ok|gap_step\d+_ns")
+    return result, printed(result.stdout, r"dead_min_ns|dead_step|code_ok|gap_step\d+_ns|select_\w+_ok")
 
 
 def expected_gap(off, on):
@@ -151,6 +154,37 @@ def test_a_gate_left_in_its_old_state_fails_the_code(tmp_path):
     result, found = measure(tmp_path, waves(CODES, [1.0, 1.0], [3.0, 3.0], stuck=("gp_h3_t", 1)))
     assert result.returncode == 0, result.stderr
     assert found["code_ok"] == 0
+
+
+# the selects of the first step move at the setup limit, both ways
+def test_changes_at_the_setup_limit_are_read(tmp_path):
+    result, found = measure(tmp_path, waves(CODES, [1.0, 1.0], [3.0, 3.0]))
+    assert result.returncode == 0, result.stderr
+    assert found["select_setup_ok"] == 1
+    assert found["select_hold_ok"] == 0
+
+
+def test_a_stuck_gate_at_a_setup_step_fails_the_setup_figure(tmp_path):
+    result, found = measure(tmp_path, waves(CODES, [1.0, 1.0], [3.0, 3.0], stuck=("gn_l1_b", 0)))
+    assert result.returncode == 0, result.stderr
+    assert found["select_setup_ok"] == 0
+
+
+# bit 0 falls and bit 2 rises 1 ns after the second edge
+HOLD_CODES = ["0000000", "1000101", "0010010", "1101011"]
+
+
+def test_changes_at_the_hold_limit_keep_the_old_code(tmp_path):
+    result, found = measure(tmp_path, waves(HOLD_CODES, [1.0] * 3, [3.0] * 3, late={(1, 0), (1, 2)}), steps=3)
+    assert result.returncode == 0, result.stderr
+    assert found["select_hold_ok"] == 1
+    assert found["code_ok"] == 1
+
+
+def test_a_strip_that_takes_a_late_select_fails_the_hold_figure(tmp_path):
+    result, found = measure(tmp_path, waves(HOLD_CODES, [1.0] * 3, [3.0] * 3, late={(1, 0), (1, 2)}, taken={1}), steps=3)
+    assert result.returncode == 0, result.stderr
+    assert found["select_hold_ok"] == 0
 
 
 def drop_column(text, name):

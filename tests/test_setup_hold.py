@@ -9,7 +9,7 @@ from tools import fine_steps, printed, with_delays
 
 ROOT = Path(__file__).resolve().parent.parent
 SEARCH = ROOT / "benches" / "setup_hold.sp"
-CHECK = ROOT / "benches" / "select_check.sp"
+CHECK = ROOT / "benches" / "deadtime.sp"
 CELLS = ROOT / "tests" / "cases" / "setup_hold_cells.sp"
 DOC = ROOT / "doc" / "control.rst"
 TIMEOUT = 120
@@ -101,48 +101,3 @@ def test_rows_bound_the_search_by_the_datasheet():
         row = re.search(rf'figure = "setup_hold\.{name}"\nmax = ([\d.]+)', config)
         assert row, f"no row bounds {name}"
         assert float(row[1]) == values[name.split("_")[0]]
-
-
-def check(tmp_path, data_delay, clock_delay, tsu, th, stop=None):
-    (tmp_path / "setup_hold_cells.sp").write_text(with_delays(CELLS.read_text(), data_delay, clock_delay))
-    (tmp_path / "select_check_cells.sp").write_text((ROOT / "tests" / "cases" / "select_check_cells.sp").read_text())
-    body = fine_steps(CHECK.read_text().split("\n", 1)[1])
-    body = re.sub(r"^\.param tsu = \S+$", f".param tsu = {tsu}n", body, flags=re.M)
-    body = re.sub(r"^\.param th = \S+$", f".param th = {th}n", body, flags=re.M)
-    if stop:
-        cut = re.sub(r"^tran (\S+) 78n ", rf"tran \1 {stop} ", body, flags=re.M)
-        assert cut != body
-        body = cut
-    deck = tmp_path / "check.sp"
-    deck.write_text("select check on stand-in cells\n.param vdd=3.3 vddl=1.2\n.include select_check_cells.sp\n" + body)
-    run = tools.run(["ngspice", "-b", str(deck)], TIMEOUT, cwd=tmp_path, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    return run, printed(run.stdout, r"select_\w+_ok")
-
-
-# the stand-in's setup is data_delay - clock_delay and its hold the negative
-@pytest.mark.parametrize("data, clock, tsu, th, setup_ok, hold_ok", [
-    (2.0, 0.5, 3, 1, 1, 1),
-    (2.0, 0.5, 1.2, 1, 0, 1),
-    (0.5, 2.0, 3, 2, 1, 1),
-    (0.5, 2.0, 3, 1.2, 1, 0),
-])
-def test_check_sees_a_limit_just_past(tmp_path, data, clock, tsu, th, setup_ok, hold_ok):
-    run, found = check(tmp_path, data, clock, tsu, th)
-    assert found == {"select_setup_ok": setup_ok, "select_hold_ok": hold_ok}, run.stdout[-3000:]
-
-
-# a run that ends before the last edge it checks fails both rows
-def test_check_cut_short_fails(tmp_path):
-    run, found = check(tmp_path, 2.0, 0.5, 3, 1, stop="50n")
-    assert found == {"select_setup_ok": 0, "select_hold_ok": 0}, run.stdout[-3000:]
-
-
-def test_check_fails_without_the_register(tmp_path):
-    (tmp_path / "setup_hold_cells.sp").write_text(CELLS.read_text())
-    text = (ROOT / "tests" / "cases" / "select_check_cells.sp").read_text()
-    (tmp_path / "select_check_cells.sp").write_text(text[:text.index(".subckt select_reg")])
-    body = CHECK.read_text().split("\n", 1)[1]
-    deck = tmp_path / "check.sp"
-    deck.write_text("select check without a register\n.param vdd=3.3 vddl=1.2\n.include select_check_cells.sp\n" + body)
-    run = tools.run(["ngspice", "-b", str(deck)], TIMEOUT, cwd=tmp_path, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert "select_setup_ok =" not in run.stdout and "select_hold_ok =" not in run.stdout
