@@ -4,7 +4,7 @@ export PDK = ihp-sg13g2
 
 CELLS = sw_n sw_p tg tg_40_80 exb3_cfly exb3_cout cap_demo cap_default cap_default_ring ls12to33 ls_control select_reg control_strip
 # the capacitor units and the control leaves are drawn in mag/, netlisted for signoff
-LEAVES = mosn mosp lshift inv_hv dffr_hv gate_pair nog
+LEAVES = mosn mosp lshift inv_hv dffr_hv gate_pair nog reset_vin vddl_monitor watchdog settle_timer hold_logic ready_buffer
 # ringed cells for the ring-continuity check, as TOP:GUARDED:KIND
 RINGS = sw_n:sw_n_core:psub sw_p:sw_p_core:nwell tg:hvn_finger:psub tg:hvp_finger:nwell \
 	tg_40_80:hvn_finger:psub tg_40_80:hvp_finger:nwell cap_default_ring:cap_default:nwell \
