@@ -68,6 +68,52 @@ above Metal2.
        4 um) and two output inverters (nmos 2 um, pmos 4 um), one for GN = g
        and one for GP = NOT g. The BN devices are 1 um, the other devices of
        the gate 2 um.
+   * - reset_vin
+     - 12.0 x 14.0
+     - RESET, VIN, VSS
+     - Latching power-on reset (9 devices). A diode-connected pmos of
+       0.5/1 um pulls node sense up from VIN against an nmos of 0.3/10 um
+       whose gate is RESET, and an nmos of 3/0.45 um with its gate on VSS
+       adds a leakage pull-down so that the latch starts in reset. Three
+       inverters follow (pmos 2 um, nmos 1 um at the output). When sense
+       trips the first inverter, RESET falls and turns the long nmos off, so
+       the cell then draws leakage only.
+   * - vddl_monitor
+     - 13.5 x 14.0
+     - VDDL, VDDL_LOW, VIN, VSS
+     - VDDL drives two gates only (7 devices). A pmos diode of 0.3/10 um and
+       a pmos of 0.3/10 um whose gate is VDDL pull node detect up, and an
+       nmos of 0.3/4 um whose gate is VDDL pulls it down. Two inverters
+       follow, the first with a weak pmos of 0.3/3 um. VDDL_LOW is high
+       while VDDL is missing.
+   * - watchdog
+     - 23.0 x 14.0
+     - BN, TRIP, VIN, VSS
+     - 10 devices. A pmos of 0.5/0.45 um whose gate is BN charges node c to
+       VIN at every blanking pulse, and an nmos of 0.3/20 um mirrors a bias
+       branch of one pmos and two nmos diodes (about 72 nA at tt) to
+       discharge it. c carries an hv nmos capacitor of 1.4/2 um. An inverter
+       gives TRIP, which turns the bias branch off and clamps c low through
+       an nmos of 0.3/2 um once tripped.
+   * - settle_timer
+     - 23.0 x 14.0
+     - START, SETTLED, VIN, VSS
+     - 9 devices. While START is low a pmos holds node c at VIN, and two pmos
+       of 0.3/20 um in series discharge it once START is high. c carries an
+       hv nmos capacitor of 5/7.8 um. A pmos detector fires about a pmos
+       threshold below VIN and drives SETTLED, which an nmos on the inverse
+       of START pulls low at once when START falls.
+   * - hold_logic
+     - 20.0 x 14.0
+     - RESET, VDDL_LOW, TRIP, SETTLED, DONE, START, RUN, COUNT_CLEAR,
+       READY_RUN, VIN, VSS
+     - 32 devices, nmos 1/0.45 um and pmos 2/0.4 um except the RUN driver
+       (nmos 2 um, pmos 4 um). The logic is given in Hold leaves.
+   * - ready_buffer
+     - 6.5 x 14.0
+     - READY_RUN, READY, VDDL, VIN, VSS
+     - Two inverters on VDDL (4 devices, the second nmos 2 um and pmos 4 um)
+       with their pmos in an nwell on VDDL, and the VDDL band of lshift.
 
 The weak cross-coupled pmos let the pull-downs, driven by only VDDL, flip the
 latch at 1.08 V with slow devices at 125 C. The shifter still switches at
@@ -302,25 +348,31 @@ The host changes the selects on the falling edge of STEP, which leaves 25 ns
 on each side of the rising edge at 20 MHz. The signoff rows select_setup_* and
 select_hold_* hold every corner and sample of the search within these values.
 
-benches/select_check.sp drives all nine inputs through ls_control into
-select_reg. STEP rises every 12 ns. The selects move from a code A to its
-complement at the setup limit before one edge, back at the hold limit after
-the next, and the same again in the other direction, so every bit meets both
-limits rising and falling. The rows select_setup_hold_at_setup and
-select_setup_hold_at_hold require the right code after every such edge, at
-every corner and sample. The deck also prints clock_to_q_ns, the slowest
-delay from STEP at its pin to a Q crossing half of VIN at the two edges where
-every bit changes, which has no row and serves to compare simulation
-settings.
+The rows select_setup_hold_at_setup and select_setup_hold_at_hold take their
+figures from the dead-time bench (Non-overlap and dead time), which drives all
+nine inputs of the whole strip with the selects moved at the setup limit
+before the first, third and fifth edges and at the hold limit after the
+first and third, rising and falling. benches/deadtime.py reads a select that
+crosses half of VDDL within 10 ns before an edge as moved at the setup limit
+and one within 10 ns after it as moved at the hold limit. select_setup_ok is
+1 when every step with a change at the setup limit ends with every gate on
+the code of its edge and such changes include a rising and a falling select,
+and select_hold_ok the same for the hold limit. These rows ran before on a
+deck of their own with ls_control and select_reg (90 runs, 374 s of two
+cores in the last CI run), which the dead-time run now covers with the
+strip's own register and clock.
 
-tests/test_setup_hold.py runs both decks on stand-in cells (an ideal shifter
-and a sampling flip-flop whose data path is longer than its clock path by a
-set time, from XSPICE digital models) and checks that the search finds that
-time within 0.25 ns, that it prints nothing
-where a bound does not bracket the time, and that the check bench fails with
-a limit 0.3 ns short of the stand-in's. The stand-ins change state only at
-analog time points, so the tests run the decks with a largest step of
-0.1 ns.
+tests/test_setup_hold.py runs the search deck on stand-in cells (an ideal
+shifter and a sampling flip-flop whose data path is longer than its clock
+path by a set time, from XSPICE digital models) and checks that the search
+finds that time within 0.25 ns and that it prints nothing where a bound does
+not bracket the time. The stand-ins change state only at analog time
+points, so the tests run the deck with a largest step of 0.1 ns. It also
+checks that the dead-time deck drives the datasheet's limits.
+tests/test_deadtime.py holds the setup and hold figures to written
+waveforms: changes at the setup limit in both senses, a stuck gate at such a
+step, changes at the hold limit that keep the old code, and a strip that
+takes a late select.
 
 Long run
 --------
@@ -489,6 +541,11 @@ largest step. In 78 ns select_check makes 936 time points and 3,807
 iterations with Gear and 0.1 ns, and 978 and 4,889 now (tt sample 1). A larger largest step helps only the benches with long
 quiet spans (benches/lshift.sp, and the 2 us run at 12 to 17 s of one core
 per simulated microsecond).
+
+benches/select_check.sp is no longer run. Its two rows read the dead-time
+run (Setup and hold of the selects), so the control-path rows now take the
+times of the three other benches in the table, about 8 min 14 s of two
+cores.
 
 Control strip
 -------------
@@ -712,3 +769,170 @@ step of 1 ns another 8 of 90, and with 1e-17 C and 2 ns one (ff_cold sample
 22). With 1e-18 C and 2 ns all 90 ran. As in the long run, the stop is
 path-sensitive, so the CI run of every sample is what shows the setting to
 hold.
+
+Hold leaves
+-----------
+
+Three conditions hold every switch open and pull READY low: the power-on
+reset on VIN (reset_vin), the VDDL monitor (vddl_monitor) and the STEP
+watchdog (watchdog), which BN retriggers at every rising edge of STEP.
+hold_logic combines them with the settle timer (settle_timer) and a count of
+three STEP edges from three dffr_hv in a shift chain whose first D is
+SETTLED. With REQUEST = RESET OR VDDL_LOW OR TRIP:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Node
+     - Logic
+     - Use
+   * - H (hold latch)
+     - REQUEST OR (H AND NOT DONE)
+     - set by any condition, cleared by the count
+   * - RUN
+     - NOT H
+     - RUN input of every gate pair
+   * - START
+     - H AND NOT RESET
+     - starts the settle timer once VIN is valid
+   * - COUNT_CLEAR
+     - REQUEST OR NOT SETTLED
+     - the count starts at the end of the settle time
+   * - READY_RUN
+     - RUN OR (READY_RUN AND NOT SETTLED AND NOT RESET)
+     - READY stays high until the settle time ends and is low from power-up
+
+READY_RUN reaches the READY pin through ready_buffer, two inverters on VDDL,
+so READY is low whenever READY_RUN is, including with VIN at 0 V, where every
+node of the VIN domain sits at 0 V. In the strip RESET also drives the clear
+of the select register.
+
+These leaves are drawn and signed off as cells, and their thresholds and
+times are rows of their own benches. They are not yet placed in the control
+strip (see Hold in the control strip).
+
+benches/supply_monitor.sp ramps VIN of one reset_vin from 0 to 3.3 V in
+1 ms and of another in 1 us, each with 150 fF on RESET, and reads VIN where
+RESET falls through half of VIN. It sweeps VDDL of vddl_monitor at full VIN
+and reads VDDL where VDDL_LOW falls through half of VIN, and it takes the
+supply currents at the operating point. benches/timers.sp gives the watchdog
+ten blanking pulses 100 ns apart, a single pulse of 3.5 ns after it has
+tripped, and reads both trip times from the end of the last pulse to TRIP
+rising through half of VIN, and the time from the single pulse to TRIP
+falling. It raises START of settle_timer twice and reads both settle times
+between the 50% crossings, and it averages the supply currents over set
+windows. Figures of ``signoff sim signoff/meekap.toml supply_monitor`` and
+``signoff sim signoff/meekap.toml timers`` on the extracted cells, least to
+greatest over 30 samples at each corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (row limits)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Reset threshold, 1 ms ramp (1.6 to 2.7 V)
+     - 2.193 to 2.349 V
+     - 2.154 to 2.311 V
+     - 2.081 to 2.250 V
+   * - Reset threshold, 1 us ramp (1.6 to 2.7 V)
+     - 2.160 to 2.355 V
+     - 2.129 to 2.326 V
+     - 2.042 to 2.248 V
+   * - VDDL monitor threshold (0.5 to 0.95 V)
+     - 0.696 to 0.716 V
+     - 0.649 to 0.669 V
+     - 0.709 to 0.729 V
+   * - Watchdog trip after ten pulses (0.3 to 0.9 us)
+     - 0.485 to 0.528 us
+     - 0.502 to 0.538 us
+     - 0.419 to 0.461 us
+   * - Watchdog trip after one pulse (0.3 to 0.9 us)
+     - 0.595 to 0.636 us
+     - 0.623 to 0.658 us
+     - 0.520 to 0.561 us
+   * - Watchdog clear (at most 15 ns)
+     - 0.58 to 0.60 ns
+     - 0.80 to 0.82 ns
+     - 0.47 to 0.48 ns
+   * - Settle time (150 to 500 ns)
+     - 246 to 267 ns
+     - 279 to 303 ns
+     - 193 to 209 ns
+   * - VIN current of reset_vin released (at most 100 nA)
+     - 0.015 to 0.035 nA
+     - 0.18 to 0.35 nA
+     - 0.003 to 0.070 nA
+   * - VIN current of vddl_monitor, VDDL up (at most 100 nA)
+     - 26.7 to 28.5 nA
+     - 35.3 to 37.2 nA
+     - 22.4 to 24.2 nA
+   * - VIN current of the watchdog, pulses at 10 MHz (at most 300 nA)
+     - 141 to 146 nA
+     - 130 to 135 nA
+     - 170 to 178 nA
+   * - VIN current of the watchdog, tripped (at most 20 nA)
+     - 4.6 to 5.0 nA
+     - 5.7 to 6.1 nA
+     - 3.7 to 4.1 nA
+   * - VIN current of settle_timer, timing (at most 300 nA)
+     - 78 to 88 nA
+     - 66 to 74 nA
+     - 95 to 115 nA
+
+The least trip time limit of 0.3 us is three periods of STEP. Its greatest
+limit of 0.9 us bounds how long a capacitor of the chain drifts while STEP is
+stopped. The trip after a single pulse is about 20% longer because the
+watchdog's bias branch, off while tripped, starts again from zero. The
+reset threshold must stay below 2.7 V so that a supply 10% low still
+releases, and above 1.6 V so that the registers take their clear where the hv
+gates are well past their thresholds. The VDDL monitor must hold below 0.5 V,
+where the host's levels cannot switch a level shifter, and release below the
+lowest valid VDDL of 1.08 V.
+
+reset_vin latches once it has released and then draws only leakage, so it
+does not assert RESET again when VIN sags. It starts in reset again only
+once VIN has returned to about 0 V. A brown-out of VIN is outside what the
+pins table asks of the macro, and the watchdog and the VDDL monitor do not
+cover it either. The leakage pull-down that makes the latch start in reset
+is 3 um wide. In schematic runs a 2 um device let the latch start released
+at ff_cold on a 1 us ramp, so its margin is moderate, although every one of
+the 90 samples on both ramps started in reset.
+
+Hand checks at tt. The reset threshold is where the diode carries the long
+nmos's current with sense at the switching point of the first inverter,
+which is about 0.93 V at VIN 2.2 V. The long nmos then carries about 3.5 uA
+(its gate at VIN, linear region), and the diode of 0.5/1 um needs about
+1.27 V for that current, so VIN is about 0.93 + 1.27 = 2.20 V, against
+2.25 V nominal from the bench. The trip time is C (VIN - Vsw) / I with about
+13.4 fF of capacitor (2.8 um2 at 4.8 fF/um2) and 5 fF of inverter and
+wiring, a switching point of 1.32 V and the 72 nA sink, which gives 18.5 fF x
+1.98 V / 72 nA = 0.51 us against 0.509 us nominal after ten pulses. The
+settle time is C x 0.7 V / I with about 179 fF and the series pmos pair
+falling from 760 nA at 3.3 V to 300 nA at 2.6 V (about 480 nA on average),
+which gives 261 ns against 256 ns nominal. The single-device figures
+(threshold voltages, currents and the 4.8 fF/um2) come from single-device
+runs of the schematic models at tt, and the 5 fF of wiring from the
+extracted netlist.
+
+Hold in the control strip
+-------------------------
+
+``meekap::control_strip`` has been drawn with these leaves placed in the
+register row and READY's buffer in the shifter row, with drc, lvs, pex and
+the ring check passing, but that strip is not part of this release. The
+dead-time bench then needs initial conditions on the register outputs, the
+hold latch, READY's run node and the watchdog capacitor, because the
+operating point at full VIN has no unique solution, and one of its runs
+takes about 21% longer (711 devices against 558). The dead-time Monte Carlo
+already took 2,211 s of the 3,450 s of the last two-core CI run, so the
+strip with the hold would take CI past 60 minutes before any of the hold's
+own strip benches. Power-up and pause benches of that strip passed at ten
+of twelve power-up cases, but stopped on a too small timestep (a NaN of the
+PSP model) in the VDDL-first cases at ff_cold and at the watchdog's trip in
+the pause bench, and a pause run took 6 to more than 15 minutes of one core.
+The review of the CI budget that the plan asks for when the two-core sum
+passes 60 minutes is in Design review.

@@ -2,7 +2,7 @@
 
 meekap is a Tcl package for Magic 8.3 that draws 3.3 V power cells on IHP SG13G2 and builds exb3 from them, a three-capacitor extended-binary step-down switched-capacitor converter that gives k/8 of a 3.3 V input. Every cell is tiled from hand-drawn leaf cells in mag/, each command saves one finished cell, and every cell has an xschem schematic, testbenches and a sign-off configuration.
 
-The switch and transmission-gate cells, `meekap::exb` (codes, voltages, charge weights and frames of each ratio), the host sequencer views/exb3_seq.v, the frame sources benches/exb3_frames.inc, `meekap::size` (step clock and switch widths of exb3, with the switch table it reads), the capacitor arrays of exb3, the guard rings with their continuity check, the level shifters and select register of the control path with the pins' setup and hold times, and the control strip (shifters, register, non-overlap generator and the drivers of the fourteen switches) with its dead-time bench are built so far. The rest of the converter is listed in signoff/pending with the reason for each open row.
+The switch and transmission-gate cells, `meekap::exb` (codes, voltages, charge weights and frames of each ratio), the host sequencer views/exb3_seq.v, the frame sources benches/exb3_frames.inc, `meekap::size` (step clock and switch widths of exb3, with the switch table it reads), the capacitor arrays of exb3, the guard rings with their continuity check, the level shifters and select register of the control path with the pins' setup and hold times, the control strip (shifters, register, non-overlap generator and the drivers of the fourteen switches) with its dead-time bench, and the leaves of the hold (power-on reset, VDDL monitor, STEP watchdog, settle timer, hold logic and READY's buffer) with their threshold and timing benches are built so far. The hold is not yet placed in the control strip. The rest of the converter is listed in signoff/pending with the reason for each open row.
 
 ## Requirements
 
@@ -55,7 +55,7 @@ The sign-off targets, typed as one line, run in turn:
 
     make drc lvs pex resim views ci
 
-`make drc`, `make lvs` and `make pex` build what is out of date and run one sign-off group on the 14 cells of the signoff library, and `make resim` runs the specification rows on the extracted netlists. In a run of `make drc lvs pex resim views` while the converter was pending, each of the three groups printed PASS for 14 of 14 items, and `make resim` printed OPEN for the rows of signoff/pending that have no bench or no macro yet (ratio error, output resistance, efficiency, start-up, dead time and area) with their reasons. Each of the four ended with a last line of SIGNOFF PARTIAL, because it runs one group only, and exited 0. `make views` prints that build/generated/exb3_seq.v is the host sequencer and that the other hand-over views are pending. `make ci` runs `.ci/run`, which installs pytest, builds from a clean tree, runs `make test` and prints signoff/pending. Its signoff run ends with SIGNOFF OPEN while signoff/pending holds a row, and that is not signed off.
+`make drc`, `make lvs` and `make pex` build what is out of date and run one sign-off group on the cells of the signoff library (23 now), and `make resim` runs the specification rows on the extracted netlists. In a run of `make drc lvs pex resim views` while the converter was pending, each of the three groups printed PASS for 14 of 14 items, and `make resim` printed OPEN for the rows of signoff/pending that have no bench or no macro yet (ratio error, output resistance, efficiency, start-up, dead time and area) with their reasons. Each of the four ended with a last line of SIGNOFF PARTIAL, because it runs one group only, and exited 0. `make views` prints that build/generated/exb3_seq.v is the host sequencer and that the other hand-over views are pending. `make ci` runs `.ci/run`, which installs pytest, builds from a clean tree, runs `make test` and prints signoff/pending. Its signoff run ends with SIGNOFF OPEN while signoff/pending holds a row, and that is not signed off.
 
 `make ring` runs the ring-continuity check on the GDS that build.tcl writes to build/gds, and `make test-exb` runs the tests of `meekap::exb` alone.
 
