@@ -12,8 +12,9 @@ benches, ``meekap::exb`` with the host sequencer and the frame sources,
 the capacitor arrays and rings with the caps bench and the
 ring-continuity check, the level shifters and select register with their
 setup and hold benches and the 2 us run of both, and the control strip with
-its non-overlap generator, gate drivers and dead-time bench are built. Where
-the covering part does not exist yet, the tables say so.
+its non-overlap generator, gate drivers and dead-time bench, and the leaves
+of the hold with their threshold and timing benches are built. Where the
+covering part does not exist yet, the tables say so.
 
 First review
 ------------
@@ -93,8 +94,12 @@ These findings come from Design review of the exb3 plan.
      - A VDDL monitor in the VIN domain holds all switches open until VDDL is
        valid and two STEP edges have loaded the registers. Case 2 of the second
        review shows that this hold fails when VDDL comes first.
-     - Not built yet: the power-up bench with VIN before VDDL against the
-       node-range row.
+     - vddl_monitor holds VDDL_LOW high up to a VDDL of 0.649 to 0.729 V over
+       every corner and 30 samples (benches/supply_monitor.sp, Control path,
+       Hold leaves), and hold_logic counts three STEP edges after the settle
+       time once no condition holds. Not built yet: the monitor in the
+       control strip and its power-up bench with VIN before VDDL, and the
+       node-range row on the converter.
    * - L5, O4
      - A dead-time bench on one channel leaves out the A0 pair and the other
        drivers, and the first ss_hot corner had wcs passives, which is not the
@@ -192,7 +197,12 @@ names sections of meekap architecture.
      - A VIN power-on reset clears the edge count and the registers and holds
        all switches open, whatever VDDL does. The power-up bench also runs
        VDDL before VIN with STEP stopped.
-     - Not built yet, listed in signoff/pending under ``cell:nog``.
+     - reset_vin, a latching power-on reset on VIN, releases between 2.04
+       and 2.36 V on ramps of 1 us and 1 ms over every corner and 30 samples
+       (benches/supply_monitor.sp), and its RESET sets the hold latch of
+       hold_logic. Not built yet: the reset in the control strip, where it
+       clears the select register, and the power-up bench of VDDL before VIN
+       with STEP stopped, listed under ``own:power_up``.
    * - 3
      - The steady-state benches start from the loaded state of the sizing model
        and settle for one frame. With the model 450 ohm low at code 4, the
@@ -213,7 +223,11 @@ names sections of meekap architecture.
        that the pins table states. ``exb3_seq`` has a restart input that begins
        at ratio 1 and steps up as in case 1. A bench pauses STEP for 10 us at
        code 7.
-     - Not built yet, listed in signoff/pending under ``cell:nog``, ``cell:exb3``.
+     - The watchdog trips 0.42 to 0.66 us after the last blanking pulse
+       over every corner and 30 samples (benches/timers.sp), and its TRIP
+       sets the hold latch. Not built yet: the watchdog in the control strip
+       with the pause benches of ``own:step_pause``, and the restart of
+       ``exb3_seq``, listed under ``cell:exb3``.
    * - 5
      - The selects have no setup or hold time. A host that changes them 1 ns
        before STEP, with slower select level shifters, can register a mixed
@@ -230,9 +244,10 @@ names sections of meekap architecture.
        every corner and 30 samples. The worst are 2.03 ns of setup and
        0.00 ns of hold, and the datasheet gives 3 ns and 1 ns (Control path),
        which the rows select_setup_* and select_hold_* hold. The own rows
-       select_setup_hold_at_setup and select_setup_hold_at_hold drive all
-       nine inputs through ls_control into select_reg exactly at those limits
-       and require the right code at every corner and sample. On the control
+       select_setup_hold_at_setup and select_setup_hold_at_hold read the
+       dead-time run, which drives all nine inputs of the strip exactly at
+       those limits, and require the right code at every corner and sample.
+       On the control
        strip the register clock comes through nog, later than in those
        benches, and benches/deadtime.sp drives the selects of the strip at
        both limits and requires the host's code at every gate after each
@@ -327,19 +342,24 @@ or run that will cover it.
      - major
      - The sequencer presents the restart code whenever it samples READY low,
        and the hold outlasts its READY latency by one edge.
-     - Not built yet: the power-up and pause benches of own:power_up and
-       own:step_pause on the control strip, which check the registered code
-       at the end of the hold, and the Icarus testbench of exb3_seq with a
-       hold in the middle of a frame. exb3_seq has no READY input yet. The
-       register that must load the restart code is select_reg, and its
-       clear CLR is the input that the power-on reset will drive.
+     - hold_logic ends a hold only on DONE, the third of three flip-flops
+       that count STEP edges from the end of the settle time, so the host
+       sees READY low at two falling edges at least before the releasing
+       edge. Not built yet: the power-up and pause benches of own:power_up
+       and own:step_pause on the control strip, which check the registered
+       code at the end of the hold, and the Icarus testbench of exb3_seq
+       with a hold in the middle of a frame. exb3_seq has no READY input
+       yet.
    * - R3
      - A single inverter on VDDL drives READY high while VIN is missing.
      - major
      - READY comes through a non-inverting buffer from an active-high run node
        that is pulled low by default.
-     - Not built yet: the power-up bench of own:power_up with VDDL up and
-       VIN at 0, which must read READY low.
+     - READY_RUN, an output of hold_logic in the VIN domain, is low from
+       power-up until the first hold ends and at 0 V with VIN, and
+       ready_buffer passes it to READY through two inverters on VDDL. Not
+       built yet: the power-up bench of own:power_up with VDDL up and VIN
+       at 0, which must read READY low.
    * - R4
      - Cold start and a one-ratio step at 200 uA take plates beyond the 0.3 V
        node range.
@@ -386,9 +406,10 @@ in signoff/pending under ``cell:level_reader``, ``own:step_pause``,
        KLU and a largest step of 2 ns (Control path, Simulation setting).
        90 of 90 runs of the 2 us case ran on the samples of select_check.
        The row control_long_run runs benches/control_run.sp at every corner,
-       and the 30-sample rows of benches/lshift.sp, benches/setup_hold.sp and
-       benches/select_check.sp run on the same setting, so a stop in any
-       sample fails CI. tests/test_control_run.py holds the deck's checks.
+       and the 30-sample rows of benches/lshift.sp and benches/setup_hold.sp
+       run on the same setting, so a stop in any sample fails CI. The two
+       select-check rows now read the dead-time run, whose deck takes a
+       charge tolerance of 1e-18 C. tests/test_control_run.py holds the deck's checks.
    * - T2
      - The CI table does not add up, and the control-path rows take 15
        minutes of two cores against a share of 5.
@@ -423,7 +444,11 @@ in signoff/pending under ``cell:level_reader``, ``own:step_pause``,
      - The control strip proves both power-up orders, with STEP running and
        stopped, at every corner and with samples where a threshold decides.
      - Not built yet: the power-up benches of the control strip, listed
-       under ``own:power_up`` and ``cell:nog``.
+       under ``own:power_up``. Benches of both orders with STEP running and
+       stopped were written for a strip with the hold inside and passed at
+       tt and ss_hot, but stopped on a too small timestep in the VDDL-first
+       cases at ff_cold, and that strip takes CI past 60 minutes (Control
+       path, Hold in the control strip).
    * - T6
      - The shipped sequencer is never run against the bench sources, so a
        READY synchroniser of two flip-flops releases the hold on a ratio-7
@@ -454,6 +479,170 @@ in signoff/pending under ``cell:level_reader``, ``own:step_pause``,
        from psub_corner and from nwell_corner, and a psub_corner tap one grid
        step short) and requires the check to fail, and with the pieces as
        drawn to pass. Every ring of ``make ring`` passes.
+
+Fifth review
+------------
+
+These findings come from a review on paper of the hold (power-on reset, VDDL
+monitor, STEP watchdog, settle timer, hold logic and READY) and of the CI
+budget, made against the plan with the figures in Control path, Hold leaves
+and Hold in the control strip. No simulation was run for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - H1
+     - VIN sags to about 1 V and returns, or is switched off and on before it
+       reaches about 0 V, while the converter runs. reset_vin stays released
+       because it re-arms only near 0 V, so the switches keep stepping a
+       chain charged for 3.3 V, and latches that lost their state can close
+       switches on a code nobody sent while READY reads high.
+     - critical
+     - A VIN monitor with hysteresis that asserts RESET whenever VIN falls
+       below a threshold set above the lowest VIN at which every VIN-domain
+       latch keeps its state, and benches of sags to 2.0, 1.5, 1.0, 0.5 and
+       0.2 V with STEP running and stopped.
+     - Open. reset_vin as built latches (Control path, Hold leaves).
+   * - H2
+     - With VDDL up first and a 1 us VIN ramp at ff_cold, reset_vin with a 2
+       um leakage bias powered up released in a schematic run. The 3 um bias
+       as drawn has no passing strip run in that order at ff_cold.
+     - critical
+     - The monitor of H1 has no state to choose. Until then reset_vin runs
+       with 30 samples on ramps of 1 us to 1 ms in the VDDL-first order with
+       the margin of its bias printed.
+     - Open. The leaf bench holds 90 of 90 samples in reset on 1 us and 1 ms
+       ramps, VIN alone.
+   * - H3
+     - VDDL_LOW clears at 0.65 to 0.73 V, far below the lowest valid VDDL of
+       1.08 V, so a VDDL sag to 0.8 V starts no hold and a slow VDDL lets the
+       count run on shifters below their proven supply.
+     - major
+     - A threshold between the lowest VDDL at which the shifters, the
+       register path and READY's buffer are proven and 1.08 V, with
+       hysteresis, and a VDDL sag in the strip benches.
+     - Open.
+   * - H4
+     - A request that arrives just after DONE has ended a hold, before
+       SETTLED and the count have cleared, can end its hold with no counted
+       edges on a code the host sent while READY was high.
+     - major
+     - Clear the count while RUN is high and discharge the settle capacitor
+       from RUN at once, and bench VDDL_LOW pulses 5 ns and 50 ns after READY
+       rises.
+     - Open.
+   * - H5
+     - READY falls on the same SETTLED edge that will clock LEVEL's first
+       latch, so a host sample between the two can read a LEVEL that moves by
+       several levels after a long pause.
+     - major
+     - Clear READY_RUN from a delayed copy of SETTLED or from the latch's
+       completion, with the margin measured.
+     - Open, with the level reader.
+   * - H6
+     - Three counted edges leave the spare edge of R2 only if exb3_seq.v
+       presents the restart code on the falling edge at which it first sees
+       READY low. A sequencer that registers READY again ends the hold on a
+       stale code.
+     - major
+     - Write the sequencer's READY latency L into the plan, count at least L
+       + 3 edges, and test READY falling at every phase of a period in Icarus
+       with a planted extra synchroniser stage.
+     - Open, with the sequencer.
+   * - H7
+     - With the hold in the control strip, CI comes to about 73 to 91 minutes
+       of two cores. The dead-time Monte Carlo alone takes about 45 minutes.
+     - major
+     - C1, the select checks on the dead-time run. C2, the static currents
+       from runs that exist. C3, one strip pause run of about 4 us per corner
+       with the 4 and 10 us pauses outside CI and pause histories on the leaf
+       benches. C4, nominal strip power-up runs ended on events. C5, dead-
+       time edges bounded by what they measure. C6, the strip at its 20 s per
+       simulated microsecond target. C7, strip benches split into short runs.
+       C6 is needed for a fit.
+     - C1 is taken (Control path, Setup and hold of the selects). The hold is
+       not placed in the strip, so CI stays within 60 minutes.
+   * - H8
+     - A deck that stops on a too small timestep leaves a partial waveform on
+       which a check can pass, and a row over the runs that finished can pass
+       on fewer than 90 samples.
+     - major
+     - Every deck prints the time it reached and every row fails unless every
+       corner and sample reached its stop time and printed every figure. The
+       dead-time deck checks that RUN and READY stay high.
+     - Open. signoff voids a run whose log holds a stop message.
+   * - H9
+     - Looser settings moved the least dead time by up to 1.31 ns, so the
+       error of the committed setting is not known.
+     - major
+     - One committed setting per deck class, proven on every corner and
+       sample and against a tighter reference on the extreme samples.
+     - Open. A rerun at trtol 3.5 moved the least dead time by 2 ps on two
+       samples.
+   * - H10
+     - The power-up deck needed 100 Gohm from every node to ground, which can
+       decide latch power-up states and add to the current rows.
+     - major
+     - No shunt in a row decided by leakage or in a current row, and cells
+       that need none.
+     - Open. No committed deck uses a shunt.
+   * - H11
+     - The strip stops where a cell leaves a node without a defined path, as
+       the watchdog's sink at its trip and the VIN-domain nodes at the start
+       of a VDDL-first power-up.
+     - major
+     - Every node of a control leaf has a DC path in every state, every latch
+       a power-up state set by the circuit, and each leaf passes its own
+       bench at the strip's setting.
+     - Open.
+   * - H12
+     - READY_RUN has no pull-down, so at a partial VIN with VDDL up READY
+       could read high.
+     - minor
+     - A weak pull-down on READY_RUN and READY checked from VIN = 0 V.
+     - Open.
+   * - H13
+     - The trip after a single pulse that follows a trip is 0.52 to 0.66 us
+       because the sink bias starts from zero.
+     - minor
+     - Keep a small bias while tripped, or take the trip after the shortest
+       run that can follow a hold as the greatest-trip row.
+     - The greatest-trip row already reads the single-pulse trip.
+   * - H14
+     - On a 1 ms ramp the hold can end at a VIN of 2.04 to 2.36 V, below the
+       3.0 V at which rows are proven.
+     - minor
+     - A rising threshold just below 3.0 V, or a power-up case from the
+       lowest release on the slowest ramp.
+     - Open.
+   * - H15
+     - The pins table says READY is low while every switch is held open, but
+       READY falls only at the end of the settle time.
+     - minor
+     - Reword READY as low from LEVEL's first latch of a hold until the hold
+       ends.
+     - Open, a plan change.
+   * - H16
+     - A host that waits for READY before it runs STEP never ends the hold.
+     - minor
+     - State that STEP must run for a hold to end, and check that exb3_seq.v
+       does not gate STEP on READY.
+     - Open, a plan change.
+
+Cases that held in this review: the watchdog's least trip of 0.42 us against
+the 0.306 us of three periods at 9.8 MHz, a STEP that resumes inside the
+settle time (the count starts only at SETTLED), a stop during the count
+(the request clears the count while READY stays low), RESET during a hold,
+VIN at 0 V with VDDL up (READY_RUN at 0 V, subject to H12), VIN before VDDL
+(VDDL_LOW keeps the count clear, subject to H3), the end of a hold (every
+switch open and the blanking pulse of the releasing edge over the register),
+and the first counting flip-flop as a synchroniser of SETTLED.
 
 Found while building meekap::exb
 --------------------------------
