@@ -380,10 +380,10 @@ Fourth review
 -------------
 
 These findings come from the fourth round of Design review of the exb3 plan,
-on the two-level benches and the CI budget. Its later findings T8 to T13, on
-the restart through LEVEL, belong to parts that are not built and are listed
-in signoff/pending under ``cell:level_reader``, ``own:step_pause``,
-``own:sequencer_sources`` and ``cell:exb3``.
+on the two-level benches and the CI budget. Its later findings T8, T9 and
+T11 to T13, on the restart through LEVEL, belong to parts that are not built
+and are listed in signoff/pending under ``cell:level_reader``,
+``own:step_pause``, ``own:sequencer_sources`` and ``cell:exb3``.
 
 .. list-table::
    :header-rows: 1
@@ -479,6 +479,23 @@ in signoff/pending under ``cell:level_reader``, ``own:step_pause``,
        from psub_corner and from nwell_corner, and a psub_corner tap one grid
        step short) and requires the check to fail, and with the pieces as
        drawn to pass. Every ring of ``make ring`` passes.
+   * - T10
+     - When STEP resumes one period after the watchdog trips, the sequencer
+       reads LEVEL about 100 ns after the reader starts, and an unsettled
+       LEVEL of 0 restarts ratio 1 against a VOUT near 2.8 V.
+     - critical
+     - LEVEL is latched at the end of a settle time from the start of the
+       hold and on every rising edge, READY falls only after the first
+       latch, and the hold count starts there.
+     - settle_timer gives SETTLED 193 to 303 ns after START over every
+       corner and 30 samples (rows settle_least and settle_greatest,
+       benches/timers.sp), and in hold_logic SETTLED both clears READY_RUN
+       and starts the count of three edges. Not built yet: the settle timer
+       in the control strip, the pause that ends one period after the trip
+       (written for a strip with the hold inside, where it stopped on a too
+       small timestep at the watchdog's trip), and the level reader, listed
+       under ``own:step_pause`` and ``cell:level_reader``. Finding H5 of the
+       fifth review adds a margin between READY and the latch.
 
 Fifth review
 ------------
