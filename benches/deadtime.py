@@ -141,9 +141,9 @@ def measure(waves, steps, after):
         codes_right = codes_right and step_right
         for bit in range(7):
             select = waves[f"v(in{bit + 1})"]
-            for name, start, end in (("setup", edge - NEAR, edge), ("hold", edge, edge + NEAR)):
+            for name, before_edge, after_edge in (("setup", edge - NEAR, edge), ("hold", edge, edge + NEAR)):
                 for sense, rising in (("rise", True), ("fall", False)):
-                    if crossings(time, select, vddl / 2, rising, start, end):
+                    if crossings(time, select, vddl / 2, rising, before_edge, after_edge):
                         limits[name][sense] = True
                         limits[name]["right"] = limits[name]["right"] and step_right
         gap = None
