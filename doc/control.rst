@@ -894,13 +894,15 @@ where the host's levels cannot switch a level shifter, and release below the
 lowest valid VDDL of 1.08 V.
 
 reset_vin latches once it has released and then draws only leakage, so it
-does not assert RESET again when VIN sags. It starts in reset again only
-once VIN has returned to about 0 V. A brown-out of VIN is outside what the
-pins table asks of the macro, and the watchdog and the VDDL monitor do not
-cover it either. The leakage pull-down that makes the latch start in reset
-is 3 um wide. In schematic runs a 2 um device let the latch start released
-at ff_cold on a 1 us ramp, so its margin is moderate, although every one of
-the 90 samples on both ramps started in reset.
+does not assert RESET again when VIN sags. Its node sense then discharges
+through leakage only, so RESET can stay low when VIN returns after a short
+interruption to 0 V, and such a return was seen to leave RESET low. A
+brown-out of VIN is outside what the pins table asks of the macro, and the
+watchdog and the VDDL monitor do not cover it either. The leakage pull-down
+that makes the latch start in reset is 3 um wide. In schematic runs a 2 um
+device let the latch start released at ff_cold on a 1 us ramp, so its margin
+is moderate, although every one of the 90 samples on both ramps started in
+reset.
 
 Hand checks at tt. The reset threshold is where the diode carries the long
 nmos's current with sense at the switching point of the first inverter,
