@@ -256,10 +256,11 @@ At the 77.8 pF of the bcs corners it gives 1152 ohm
 swings between VSS and VOUT (about 1.43 V) once in each two-step frame, so
 one percent of C1 (0.86 pF) costs 0.86 pF x (1.43 V)^2 x 5 MHz = 8.8 uW,
 about 2.7 points of the 330 uW that VIN delivers. The top plate swings by
-about as much. Each plate's share is bounded at 3%, which keeps the
-efficiency estimate of 77.5% at ss_hot above the 55% limit with both
-plates at their bound. Cout must hold the 200 pF of the sizing at
-every output voltage.
+about as much. Each plate's share is bounded at 3%. The sizing's
+efficiency estimate at ss_hot is below the 55% limit even without any
+plate parasitic (Sizing, Expected figures), so this bound does not keep the
+efficiency row met. Cout must hold the 200 pF of the sizing at every output
+voltage.
 
 Rings
 -----

@@ -55,7 +55,11 @@ Command
    * - -ihouse I
      - 2u
      - Current from VIN of the level shifters, registers and non-overlap
-       generator in the efficiency figure.
+       generator in the efficiency figure. The default of 2 uA is their
+       static current only. At the step clock the control path draws far
+       more: the control strip with its switch gates takes 11.88 to
+       13.18 pC from VIN per code-4 frame (Control path, Non-overlap and
+       dead time), 59 to 66 uA at a 10 MHz step clock.
    * - -quiet
      -
      - Returns the result without printing the report.
@@ -175,7 +179,8 @@ Chosen sizes
 ------------
 
 The figures below were printed by ``meekap::size`` at its defaults, the run
-that ``make generated`` makes to write tcl/meekap/exb3_sizes.tcl.
+that ``make generated`` makes to write tcl/meekap/exb3_sizes.tcl, except the
+expected efficiency, whose runs are named below its table.
 
 The step clock is 10 MHz. The parked group was widened twice, to twice the
 reference width, and the rest kept the reference widths.
@@ -247,13 +252,25 @@ reference width, and the rest kept the reference widths.
      - 31.5 (code 5)
      - 24.0 (code 5)
    * - Efficiency, code 4, 200 uA (%)
-     - 80.4
-     - 77.5
-     - 81.7
+     - 55.6
+     - 54.2
+     - 55.4
    * - Ripple, code 3, 200 uA (mV)
      - 45.0
      - 34.5
      - 53.3
+
+The efficiency counts the current that the control path draws at the step
+clock. Each corner's figure is from a run of its own,
+``meekap::size -ihouse 52.1u`` at tt, ``-ihouse 50.0u`` at ss_hot and
+``-ihouse 55.4u`` at ff_cold, and -ihouse changes no other figure of the
+report. Each current is the greatest charge from VIN per code-4 frame of
+the control strip with its switch gates (12.44, 11.95 and 13.18 pC, Control
+path, Non-overlap and dead time), less the gate charge and drivers that the
+sizing counts apart, times the frame rate of 5 MHz. Those are 2.01, 1.95
+and 2.10 pC per frame: ``meekap::size::FrameCharge`` of code 4 with the
+chosen sizes, run in tclsh, and a third more for the drivers. At ss_hot the
+estimate is below the 55% of the efficiency row.
 
 The output resistance at code 4 is 1101 ohm at ss_hot, under the target of
 1200 ohm and the row's 1500 ohm. The ripple is largest at ff_cold, 53.3 mV
