@@ -167,8 +167,8 @@ has 17 pairs.
      - NT NB PT PB (NT and PT to VOUT, NB to VSS, PB to VIN)
 
 The MOS top-up of the flying capacitors that the plan allows is not built
-(Design review, K1). The values used by the sizing are therefore the MIM
-values alone.
+(Design review, K1). The sizing's figures are for 100 pF flying
+capacitors, while the built ones are the MIM units alone.
 
 Capacitance
 -----------
