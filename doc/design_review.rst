@@ -772,3 +772,16 @@ Found while building the capacitors
        as octal by Tcl (010 as 8).
      - Whole numbers are read in decimal, with a test.
 
+Found in the documents
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Case
+     - Outcome
+   * - Three false statements: reset_vin re-arming once VIN returns to about
+       0 V (also H1), the code-4 efficiency with 2 uA of control current,
+       and sizing on the MIM values.
+     - Corrected in Control path, Sizing and Capacitors.
