@@ -267,10 +267,10 @@ clock. Each corner's figure is from a run of its own,
 report. Each current is the greatest charge from VIN per code-4 frame of
 the control strip with its switch gates (12.44, 11.95 and 13.18 pC, Control
 path, Non-overlap and dead time), less the gate charge and drivers that the
-sizing counts apart, times the frame rate of 5 MHz. Those are 2.01, 1.95
-and 2.10 pC per frame: ``meekap::size::FrameCharge`` of code 4 with the
-chosen sizes, run in tclsh, and a third more for the drivers. At ss_hot the
-estimate is below the 55% of the efficiency row.
+sizing counts apart, times the frame rate of 5 MHz. The gate charge and
+drivers are 2.01, 1.95 and 2.10 pC per frame: ``meekap::size::FrameCharge``
+of code 4 with the chosen sizes, run in tclsh, and a third more for the
+drivers. At ss_hot the estimate is below the 55% of the efficiency row.
 
 The output resistance at code 4 is 1101 ohm at ss_hot, under the target of
 1200 ohm and the row's 1500 ohm. The ripple is largest at ff_cold, 53.3 mV
